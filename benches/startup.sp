@@ -1,0 +1,24 @@
+iq_downmixer start-up from a supply ramp, EN tied high
+.param f_lo=2.44e9 lo_emf=0.4 f_rf={f_lo+5e6} rf_amp=0.05
+.param t_ramp=50n
+.csparam vdd_c={vdd} flo={f_lo}
+.include ../ip/iq_downmixer.sp
+.include fixture.sp
+
+* Every node starts at 0 V: the operating point at t = 0 has no supply.
+vdd vdd 0 pwl(0 0 {t_ramp} {vdd})
+vref vref 0 pwl(0 0 {t_ramp} {vdd})
+ven en_drive vdd 0
+
+.save v(x1.lo0) v(x1.lo90) v(x1.lo180) v(x1.lo270)
+.tran 2p 352n
+
+.control
+set num_threads=1
+run
+wrdata gates.txt v(x1.lo0) v(x1.lo90) v(x1.lo180) v(x1.lo270)
+echo "vdd $&vdd_c" > levels.txt
+echo "f_lo $&flo" >> levels.txt
+echo "t_start 0" >> levels.txt
+.endc
+.end

@@ -1,0 +1,321 @@
+"""Image rejection, conversion gain and quadrature phase error from transient records."""
+
+import argparse
+import math
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+IF_FREQUENCY = 5e6
+
+IRR_FILES = {"wanted": "irr_wanted.dat", "image": "irr_image.dat", "floor": "irr_floor.dat"}
+IRR_VECTORS = ("rf_p", "rf_n", "if_ip", "if_in", "if_qp", "if_qn", "f_rf")
+SWITCH_VECTORS = ("switch_p", "switch_n")
+PHASE_FILE = "phase.dat"
+GATE_VECTORS = ("lo0", "lo90", "lo180", "lo270")
+
+# A record may start up to this share of an IF period late: ngspice places
+# its first saved point on the first time step at or after tstart.
+COHERENCE_TOLERANCE = 1e-4
+
+
+class MeasureError(Exception):
+    pass
+
+
+def read_wrdata(path, names, optional=()):
+    """Vectors by name from an ngspice wrdata file written with wr_vecnames."""
+    path = Path(path)
+    if not path.is_file():
+        raise MeasureError(f"{path}: no such file")
+    with open(path) as handle:
+        header = handle.readline().split()
+    if not header:
+        raise MeasureError(f"{path}: empty file")
+    if len(header) % 2 or header[0::2] != ["time"] * (len(header) // 2):
+        raise MeasureError(f"{path}: first line is not a wrdata header of time/vector pairs "
+                           "(set wr_vecnames before wrdata)")
+    columns = [_vector_name(name) for name in header[1::2]]
+
+    try:
+        data = np.loadtxt(path, skiprows=1, ndmin=2)
+    except ValueError as error:
+        raise MeasureError(f"{path}: garbled sample ({error})") from None
+    if data.shape[0] < 2:
+        raise MeasureError(f"{path}: fewer than two samples")
+    if data.shape[1] != len(header):
+        raise MeasureError(f"{path}: {data.shape[1]} columns under a header of {len(header)}")
+    if not np.all(np.isfinite(data)):
+        row = int(np.argwhere(~np.isfinite(data))[0][0]) + 2
+        raise MeasureError(f"{path}: sample that is not a finite number on line {row}")
+
+    time = data[:, 0]
+    if np.any(data[:, 0::2] != time[:, None]):
+        raise MeasureError(f"{path}: the vectors do not share one time axis")
+    if np.any(np.diff(time) < 0):
+        raise MeasureError(f"{path}: time axis is not increasing")
+
+    missing = [name for name in names if name not in columns]
+    if missing:
+        raise MeasureError(f"{path}: missing vectors {', '.join(missing)}")
+    record = {"time": time}
+    for name in names + tuple(name for name in optional if name in columns):
+        record[name] = data[:, 1 + 2 * columns.index(name)]
+    return record
+
+
+def _vector_name(name):
+    name = name.lower()
+    if name.startswith("v(") and name.endswith(")"):
+        name = name[2:-1]
+    return name
+
+
+def whole_periods(time, frequency, what="record"):
+    """Number of whole periods in the record's span; fails unless it is whole."""
+    span = time[-1] - time[0]
+    periods = span * frequency
+    count = round(periods)
+    if count < 1:
+        raise MeasureError(f"{what} spans {span * 1e9:.3f} ns, shorter than one period "
+                           f"of {frequency / 1e6:g} MHz")
+    if abs(periods - count) > COHERENCE_TOLERANCE:
+        raise MeasureError(f"{what} spans {periods:.6f} periods of {frequency / 1e6:g} MHz, "
+                           "not a whole number")
+    return count
+
+
+def _segment_weights(theta):
+    """Integrals of (1 - s) and s against exp(-j theta s) over s in [0, 1]."""
+    u = -1j * theta
+    small = np.abs(theta) < 0.1
+    whole = np.empty_like(u)
+    ramp = np.empty_like(u)
+
+    big = ~small
+    exp_u = np.exp(u[big])
+    whole[big] = (exp_u - 1) / u[big]
+    ramp[big] = (exp_u * (u[big] - 1) + 1) / u[big] ** 2
+
+    # Series for short segments, where the closed forms cancel.
+    us = u[small]
+    term = np.ones_like(us)
+    whole[small] = 0
+    ramp[small] = 0
+    for n in range(10):
+        whole[small] += term / (n + 1)
+        ramp[small] += term / (n + 2)
+        term = term * us / (n + 1)
+    return whole - ramp, ramp
+
+
+def tone(time, values, frequency):
+    """Complex amplitude at +frequency of a piecewise-linear record over its span.
+
+    A real cosine of amplitude A returns A/2; a complex exponential of
+    amplitude A at +frequency returns A.
+    """
+    step = np.diff(time)
+    omega = 2 * math.pi * frequency
+    start = np.exp(-1j * omega * time[:-1])
+    weight_start, weight_end = _segment_weights(omega * step)
+    total = np.sum(step * start * (values[:-1] * weight_start + values[1:] * weight_end))
+    return total / (time[-1] - time[0])
+
+
+def conversion(record, if_frequency=IF_FREQUENCY, name="record"):
+    """Pin RF amplitude, I, Q and z = I + jQ at +IF of one run."""
+    time = record["time"]
+    rf_frequency = np.unique(record["f_rf"])
+    if rf_frequency.size != 1 or rf_frequency[0] <= 0:
+        raise MeasureError(f"{name}: f_rf is not one positive frequency")
+    rf_frequency = float(rf_frequency[0])
+
+    whole_periods(time, if_frequency, name)
+    harmonic = rf_frequency / if_frequency
+    if abs(harmonic - round(harmonic)) > 1e-6:
+        raise MeasureError(f"{name}: RF at {rf_frequency / 1e9:.6f} GHz is not a whole "
+                           "multiple of the IF, so the record is not coherent")
+
+    in_phase = record["if_ip"] - record["if_in"]
+    quadrature = record["if_qp"] - record["if_qn"]
+    result = {
+        "f_rf": rf_frequency,
+        "rf": abs(tone(time, record["rf_p"] - record["rf_n"], rf_frequency)),
+        "i": abs(tone(time, in_phase, if_frequency)),
+        "q": abs(tone(time, quadrature, if_frequency)),
+        "z": abs(tone(time, in_phase + 1j * quadrature, if_frequency)),
+    }
+    if all(name in record for name in SWITCH_VECTORS):
+        result["switch"] = abs(tone(time, record["switch_p"] - record["switch_n"], rf_frequency))
+    return result
+
+
+def image_rejection(wanted, image, floor=None, if_frequency=IF_FREQUENCY):
+    """Figures of the wanted and image runs (and the RF-off run, if given)."""
+    wanted_run = conversion(wanted, if_frequency, "wanted run")
+    image_run = conversion(image, if_frequency, "image run")
+
+    offset = wanted_run["f_rf"] - image_run["f_rf"]
+    if abs(offset - 2 * if_frequency) > 1e-6 * if_frequency:
+        raise MeasureError(
+            f"wanted RF at {wanted_run['f_rf'] / 1e9:.6f} GHz and image RF at "
+            f"{image_run['f_rf'] / 1e9:.6f} GHz are not the LO plus and minus the IF; "
+            "are the runs swapped?")
+    for name, run in (("wanted", wanted_run), ("image", image_run)):
+        if run["rf"] <= 0 or run["z"] <= 0:
+            raise MeasureError(f"{name} run has no RF or no IF tone")
+
+    wanted_gain = wanted_run["z"] / wanted_run["rf"]
+    image_gain = image_run["z"] / image_run["rf"]
+    gain_i = wanted_run["i"] / wanted_run["rf"]
+    gain_q = wanted_run["q"] / wanted_run["rf"]
+    figures = {
+        "irr_db": 20 * math.log10(wanted_gain / image_gain),
+        "gain_db": 20 * math.log10(min(gain_i, gain_q)),
+        "gain_i_db": 20 * math.log10(gain_i),
+        "gain_q_db": 20 * math.log10(gain_q),
+    }
+    if "switch" in wanted_run:
+        switch = min(wanted_run["i"], wanted_run["q"]) / wanted_run["switch"]
+        figures["gain_switch_db"] = 20 * math.log10(switch)
+        figures["coupling_loss_db"] = figures["gain_switch_db"] - figures["gain_db"]
+    if floor is not None:
+        # A symmetric circuit can give exactly nothing at +IF with RF off;
+        # no figure is printed then.
+        floor_run = conversion(floor, if_frequency, "RF-off run")
+        if floor_run["z"] > 0:
+            figures["irr_floor_db"] = 20 * math.log10(wanted_run["z"] / floor_run["z"])
+    return figures
+
+
+def crossings(time, values, threshold, low, high):
+    """Rising and falling crossings of threshold by a signal that swings from below low to above high.
+
+    A crossing counts only once the signal has gone on to the far band, so a
+    signal that rings about the threshold without switching has none.
+    """
+    rising, falling = [], []
+    state = None
+    candidate = None
+    for index in range(1, len(values)):
+        previous, value = values[index - 1], values[index]
+        if state != "high" and previous < threshold <= value:
+            candidate = _interpolate(time, values, index, threshold)
+        elif state != "low" and previous >= threshold > value:
+            candidate = _interpolate(time, values, index, threshold)
+        if value >= high and state != "high":
+            if state == "low" and candidate is not None:
+                rising.append(candidate)
+            state, candidate = "high", None
+        elif value <= low and state != "low":
+            if state == "high" and candidate is not None:
+                falling.append(candidate)
+            state, candidate = "low", None
+    return np.array(rising), np.array(falling)
+
+
+def _interpolate(time, values, index, threshold):
+    t0, t1 = time[index - 1], time[index]
+    v0, v1 = values[index - 1], values[index]
+    return t0 + (threshold - v0) * (t1 - t0) / (v1 - v0)
+
+
+def quadrature_error(record, vdd):
+    """Quadrature phase error in degrees from the mid-supply crossings of the four gates."""
+    time = record["time"]
+    edges = {}
+    for name in GATE_VECTORS:
+        rising, falling = crossings(time, record[name], vdd / 2, 0.2 * vdd, 0.8 * vdd)
+        if rising.size == 0 or falling.size == 0:
+            raise MeasureError(f"{name} does not switch between 20% and 80% of {vdd:g} V")
+        edges[name] = (rising, falling)
+
+    # whole LO periods between the first and last rising edges of lo0
+    reference = edges["lo0"][0]
+    periods = reference.size - 1
+    if periods < 1:
+        raise MeasureError("record holds less than one whole LO period of lo0")
+    start, stop = reference[0], reference[-1]
+    period = (stop - start) / periods
+
+    # Each gate's pulse centre against where it belongs: 90 deg after the
+    # lo0 rising edge for lo0, and a quarter period later for each next phase.
+    deviation = {}
+    for name, nominal in zip(GATE_VECTORS, (90, 180, 270, 360)):
+        rising, falling = edges[name]
+        rising = rising[(rising >= start) & (rising < stop)]
+        falling = falling[(falling >= start) & (falling < stop)]
+        if rising.size != periods or falling.size != periods:
+            raise MeasureError(f"{name} has {rising.size} rising and {falling.size} falling "
+                               f"edges in {periods} LO periods of lo0")
+        rise = _mean_angle(2 * math.pi * (rising - start) / period)
+        fall = _mean_angle(2 * math.pi * (falling - start) / period)
+        centre = rise + ((fall - rise) % 360) / 2
+        deviation[name] = _wrap(centre - nominal)
+
+    pairs = []
+    for first, second in (("lo0", "lo180"), ("lo90", "lo270")):
+        skew = _wrap(deviation[second] - deviation[first])
+        if abs(skew) > 45:
+            raise MeasureError(f"{first} and {second} are {skew:+.1f} deg from complementary "
+                               "(a wrong edge or a swapped gate)")
+        pairs.append(deviation[first] + skew / 2)
+
+    return {"phase_error_deg": _wrap(pairs[1] - pairs[0]), "f_lo_measured_hz": 1 / period}
+
+
+def _mean_angle(radians):
+    """Circular mean in degrees."""
+    return math.degrees(math.atan2(np.mean(np.sin(radians)), np.mean(np.cos(radians))))
+
+
+def _wrap(degrees):
+    """An angle in degrees folded into (-180, 180]."""
+    folded = math.fmod(degrees + 180, 360)
+    if folded <= 0:
+        folded += 360
+    return folded - 180
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m polyphase.measure")
+    parser.add_argument("bench", choices=("irr", "phase"))
+    parser.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR"),
+                        help="folder holding the run's wrdata files (default: $SIGNOFF_DIR)")
+    parser.add_argument("--vdd", type=float, default=None,
+                        help="supply for the mid-supply threshold (default: $SIGNOFF_VDD)")
+    parser.add_argument("--if-frequency", type=float, default=IF_FREQUENCY)
+    arguments = parser.parse_args(argv)
+
+    try:
+        if not arguments.dir:
+            raise MeasureError("no run folder: set SIGNOFF_DIR or pass --dir")
+        folder = Path(arguments.dir)
+        if arguments.bench == "irr":
+            wanted = read_wrdata(folder / IRR_FILES["wanted"], IRR_VECTORS, SWITCH_VECTORS)
+            image = read_wrdata(folder / IRR_FILES["image"], IRR_VECTORS, SWITCH_VECTORS)
+            floor_path = folder / IRR_FILES["floor"]
+            floor = read_wrdata(floor_path, IRR_VECTORS) if floor_path.exists() else None
+            figures = image_rejection(wanted, image, floor, arguments.if_frequency)
+        else:
+            vdd = arguments.vdd
+            if vdd is None:
+                if "SIGNOFF_VDD" not in os.environ:
+                    raise MeasureError("no supply for the threshold: set SIGNOFF_VDD or pass --vdd")
+                vdd = float(os.environ["SIGNOFF_VDD"])
+            record = read_wrdata(folder / PHASE_FILE, GATE_VECTORS)
+            figures = quadrature_error(record, vdd)
+    except MeasureError as error:
+        print(f"measure {arguments.bench}: {error}", file=sys.stderr)
+        return 1
+
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
