@@ -3,7 +3,7 @@
 PYTHON ?= .venv/bin/python
 CONFIG := signoff/iq_downmixer.toml
 
-.PHONY: all venv tables test irr-tt signoff pending clean
+.PHONY: all venv tables test irr-tt signoff crossings pending clean
 
 all: tables test
 
@@ -25,6 +25,20 @@ irr-tt: venv
 
 signoff: venv
 	PATH=$(CURDIR)/.venv/bin:$$PATH signoff run $(CONFIG)
+
+# One-time runs of the block benches at the crossings that the sign-off
+# corners leave out; read each log and record the figures in doc/crossings.md.
+CROSSINGS := ff_cold ss_hot_high_vdd ff_hot_low_vdd ss_cold_high_rc ss_hot_low_rc ff_hot_high_rc
+CROSSING_BENCHES := ppf2 loop buffer core mixer phase
+
+crossings: venv
+	mkdir -p build/crossings
+	for corner in $(CROSSINGS); do \
+	  for bench in $(CROSSING_BENCHES); do \
+	    PATH=$(CURDIR)/.venv/bin:$$PATH signoff sim benches/crossings.toml $$bench \
+	      --corner $$corner --samples 0 > build/crossings/$$bench.$$corner.log 2>&1; \
+	  done; \
+	done
 
 pending:
 	@cat signoff/pending

@@ -1,4 +1,5 @@
 lo_driver self-bias loops, return ratio of each gain stage
+.include ../ip/lo_driver.sp
 
 .param f_lo=2.44e9
 

@@ -1,7 +1,6 @@
 iq_downmixer start-up from a supply ramp, EN tied high
 .param f_lo=2.44e9 lo_emf=0.4 f_rf={f_lo+5e6} rf_amp=0.05
 .param t_ramp=50n
-.csparam vdd_c={vdd} flo={f_lo}
 .include ../ip/iq_downmixer.sp
 .include fixture.sp
 
@@ -15,10 +14,13 @@ ven en_drive vdd 0
 
 .control
 set num_threads=1
+set wr_vecnames
 run
-wrdata gates.txt v(x1.lo0) v(x1.lo90) v(x1.lo180) v(x1.lo270)
-echo "vdd $&vdd_c" > levels.txt
-echo "f_lo $&flo" >> levels.txt
-echo "t_start 0" >> levels.txt
+let t_start = 0*time
+let lo0 = v(x1.lo0)
+let lo90 = v(x1.lo90)
+let lo180 = v(x1.lo180)
+let lo270 = v(x1.lo270)
+wrdata startup.dat lo0 lo90 lo180 lo270 t_start
 .endc
 .end

@@ -16,6 +16,12 @@ SWITCH_VECTORS = ("switch_p", "switch_n")
 PHASE_FILE = "phase.dat"
 GATE_VECTORS = ("lo0", "lo90", "lo180", "lo270")
 
+# settling after EN or the supply: full swing and within 3 deg of final quadrature
+SETTLE_FILES = {"wake": "wake.dat", "startup": "startup.dat"}
+SETTLE_TOLERANCE_DEG = 3.0
+SETTLE_SWING_SHARE = 0.9
+FINAL_PERIODS = 16
+
 # A record may start up to this share of an IF period late: ngspice places
 # its first saved point on the first time step at or after tstart.
 COHERENCE_TOLERANCE = 1e-4
@@ -223,36 +229,27 @@ def _interpolate(time, values, index, threshold):
     return t0 + (threshold - v0) * (t1 - t0) / (v1 - v0)
 
 
-def quadrature_error(record, vdd):
-    """Quadrature phase error in degrees from the mid-supply crossings of the four gates."""
-    time = record["time"]
+def gate_edges(record, vdd):
+    """Rising and falling mid-supply crossings of each gate, each on a 20% to 80% swing."""
     edges = {}
     for name in GATE_VECTORS:
-        rising, falling = crossings(time, record[name], vdd / 2, 0.2 * vdd, 0.8 * vdd)
+        rising, falling = crossings(record["time"], record[name], vdd / 2, 0.2 * vdd, 0.8 * vdd)
         if rising.size == 0 or falling.size == 0:
             raise MeasureError(f"{name} does not switch between 20% and 80% of {vdd:g} V")
         edges[name] = (rising, falling)
+    return edges
 
-    # whole LO periods between the first and last rising edges of lo0
-    reference = edges["lo0"][0]
-    periods = reference.size - 1
-    if periods < 1:
-        raise MeasureError("record holds less than one whole LO period of lo0")
-    start, stop = reference[0], reference[-1]
-    period = (stop - start) / periods
 
-    # Each gate's pulse centre against where it belongs: 90 deg after the
-    # lo0 rising edge for lo0, and a quarter period later for each next phase.
+def quadrature_from_angles(angles):
+    """Quadrature error in degrees from each gate's rising and falling edge angles.
+
+    Angles are taken from an lo0 rising edge. Each gate's pulse centre is held
+    against where it belongs: 90 deg for lo0, and a quarter period later for
+    each next phase.
+    """
     deviation = {}
     for name, nominal in zip(GATE_VECTORS, (90, 180, 270, 360)):
-        rising, falling = edges[name]
-        rising = rising[(rising >= start) & (rising < stop)]
-        falling = falling[(falling >= start) & (falling < stop)]
-        if rising.size != periods or falling.size != periods:
-            raise MeasureError(f"{name} has {rising.size} rising and {falling.size} falling "
-                               f"edges in {periods} LO periods of lo0")
-        rise = _mean_angle(2 * math.pi * (rising - start) / period)
-        fall = _mean_angle(2 * math.pi * (falling - start) / period)
+        rise, fall = angles[name]
         centre = rise + ((fall - rise) % 360) / 2
         deviation[name] = _wrap(centre - nominal)
 
@@ -263,8 +260,104 @@ def quadrature_error(record, vdd):
             raise MeasureError(f"{first} and {second} are {skew:+.1f} deg from complementary "
                                "(a wrong edge or a swapped gate)")
         pairs.append(deviation[first] + skew / 2)
+    return _wrap(pairs[1] - pairs[0])
 
-    return {"phase_error_deg": _wrap(pairs[1] - pairs[0]), "f_lo_measured_hz": 1 / period}
+
+def quadrature_error(record, vdd):
+    """Quadrature phase error in degrees from the mid-supply crossings of the four gates."""
+    edges = gate_edges(record, vdd)
+
+    # Whole LO periods between lo0 rising edges. The window opens an eighth of
+    # a period early, so that lo180's falling edge, which comes with lo0's
+    # rising one, never sits on its boundary.
+    reference = edges["lo0"][0]
+    periods = reference.size - 2
+    if periods < 1:
+        raise MeasureError("record holds less than two whole LO periods of lo0")
+    period = (reference[-1] - reference[1]) / periods
+    start, stop = reference[1] - period / 8, reference[-1] - period / 8
+
+    angles = {}
+    for name in GATE_VECTORS:
+        rising, falling = edges[name]
+        rising = rising[(rising >= start) & (rising < stop)]
+        falling = falling[(falling >= start) & (falling < stop)]
+        if rising.size != periods or falling.size != periods:
+            raise MeasureError(f"{name} has {rising.size} rising and {falling.size} falling "
+                               f"edges in {periods} LO periods of lo0")
+        angles[name] = (_mean_angle(2 * math.pi * (rising - reference[1]) / period),
+                        _mean_angle(2 * math.pi * (falling - reference[1]) / period))
+
+    return {"phase_error_deg": quadrature_from_angles(angles), "f_lo_measured_hz": 1 / period}
+
+
+def period_figures(record, vdd):
+    """Start, quadrature error and smallest gate swing of each lo0 period but the first.
+
+    A period in which a gate has not exactly one rising and one falling edge,
+    or whose pairs are not complementary, has no error (NaN).
+    """
+    time = record["time"]
+    edges = gate_edges(record, vdd)
+    reference = edges["lo0"][0]
+    if reference.size < 3:
+        raise MeasureError("record holds less than two whole LO periods of lo0")
+
+    starts = reference[1:-1]
+    errors = np.full(starts.size, np.nan)
+    swings = np.empty(starts.size)
+    for index, (start, stop) in enumerate(zip(reference[1:-1], reference[2:])):
+        period = stop - start
+        inside = (time >= start) & (time <= stop)
+        swings[index] = min(np.ptp(record[name][inside]) for name in GATE_VECTORS)
+        angles = {}
+        for name in GATE_VECTORS:
+            rising, falling = edges[name]
+            window = (start - period / 8, stop - period / 8)
+            rising = rising[(rising >= window[0]) & (rising < window[1])]
+            falling = falling[(falling >= window[0]) & (falling < window[1])]
+            if rising.size != 1 or falling.size != 1:
+                break
+            angles[name] = (360 * (rising[0] - start) / period,
+                            360 * (falling[0] - start) / period)
+        else:
+            try:
+                errors[index] = quadrature_from_angles(angles)
+            except MeasureError:
+                pass
+    return starts, errors, swings
+
+
+def settling_time(record, vdd, start_time, tolerance_deg=SETTLE_TOLERANCE_DEG,
+                  swing_share=SETTLE_SWING_SHARE, final_periods=FINAL_PERIODS):
+    """Time from start_time until every later LO period is at full swing and in quadrature.
+
+    A period holds when each gate swings at least swing_share of vdd and the
+    quadrature error lies within tolerance_deg of its final value, the mean of
+    the last final_periods periods.
+    """
+    starts, errors, swings = period_figures(record, vdd)
+    if starts.size < 2 * final_periods:
+        raise MeasureError(f"record holds {starts.size} switching LO periods, fewer than "
+                           f"the {2 * final_periods} needed to judge settling")
+
+    final = errors[-final_periods:]
+    if np.any(np.isnan(final)) or np.any(swings[-final_periods:] < swing_share * vdd):
+        raise MeasureError("the gates are not at full swing and in quadrature at the end of "
+                           "the record")
+    final_error = float(np.mean(final))
+    if np.ptp(final) > tolerance_deg:
+        raise MeasureError(f"quadrature still moves by {np.ptp(final):.2f} deg over the last "
+                           f"{final_periods} periods")
+
+    good = ~np.isnan(errors) & (swings >= swing_share * vdd)
+    good[good] = np.abs(errors[good] - final_error) <= tolerance_deg
+    bad = np.flatnonzero(~good)
+    settled = starts[bad[-1] + 1] if bad.size else starts[0]
+    if settled < start_time:
+        raise MeasureError(f"the gates were switching in quadrature {1e9 * (start_time - settled):.2f} "
+                           "ns before the start")
+    return {"settle_ns": 1e9 * (settled - start_time), "final_phase_error_deg": final_error}
 
 
 def _mean_angle(radians):
@@ -282,7 +375,7 @@ def _wrap(degrees):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m polyphase.measure")
-    parser.add_argument("bench", choices=("irr", "phase"))
+    parser.add_argument("bench", choices=("irr", "phase", *SETTLE_FILES))
     parser.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR"),
                         help="folder holding the run's wrdata files (default: $SIGNOFF_DIR)")
     parser.add_argument("--vdd", type=float, default=None,
@@ -306,8 +399,18 @@ def main(argv=None):
                 if "SIGNOFF_VDD" not in os.environ:
                     raise MeasureError("no supply for the threshold: set SIGNOFF_VDD or pass --vdd")
                 vdd = float(os.environ["SIGNOFF_VDD"])
-            record = read_wrdata(folder / PHASE_FILE, GATE_VECTORS)
-            figures = quadrature_error(record, vdd)
+            if arguments.bench == "phase":
+                record = read_wrdata(folder / PHASE_FILE, GATE_VECTORS)
+                figures = quadrature_error(record, vdd)
+            else:
+                record = read_wrdata(folder / SETTLE_FILES[arguments.bench],
+                                     GATE_VECTORS + ("t_start",))
+                start = np.unique(record["t_start"])
+                if start.size != 1:
+                    raise MeasureError("t_start is not one time")
+                settled = settling_time(record, vdd, float(start[0]))
+                figures = {f"{arguments.bench}_ns": settled["settle_ns"],
+                           "final_phase_error_deg": settled["final_phase_error_deg"]}
     except MeasureError as error:
         print(f"measure {arguments.bench}: {error}", file=sys.stderr)
         return 1

@@ -361,3 +361,100 @@ def test_phase_cli_missing_file_fails(tmp_path):
     result = run_cli("phase", "--dir", str(tmp_path), "--vdd", str(VDD))
     assert result.returncode != 0
     assert "no such file" in result.stderr
+
+
+# settling after EN or the supply
+
+def waking_gates(t_on, tau, start_error_deg=20.0, final_error_deg=1.0, swing_tau=0.0,
+                 span=60e-9):
+    """Gates that start switching at t_on, their Q pair's delay decaying from
+    start_error_deg to final_error_deg with time constant tau, and their swing
+    growing from 60% to full with time constant swing_tau."""
+    time = np.arange(0, span, 2e-12)
+    period = 1 / F_LO
+    since = np.maximum(time - t_on, 0)
+    error = final_error_deg + (start_error_deg - final_error_deg) * np.exp(-since / tau)
+    q_delay = error / 360 * period
+    swing = 1 - 0.4 * np.exp(-since / swing_tau) if swing_tau else np.ones_like(time)
+    record = {"time": time}
+    for name, delay in (("lo0", 0.0), ("lo90", period / 4 + q_delay),
+                        ("lo180", period / 2), ("lo270", 3 * period / 4 + q_delay)):
+        wave = VDD / 2 + (square(time, 0.1e-9 + delay) - VDD / 2) * swing
+        record[name] = np.where(time < t_on, 0.0, wave)
+    return record, error, swing
+
+
+def expected_settling(record, error, swing, t_start):
+    """Start of the lo0 period after the last period that breaks either bound
+    at its midpoint."""
+    final = 1.0
+    rising, _ = measure.crossings(record["time"], record["lo0"], VDD / 2, 0.2 * VDD, 0.8 * VDD)
+    settled = rising[1]
+    for start, stop in zip(rising[1:-1], rising[2:]):
+        middle = np.searchsorted(record["time"], (start + stop) / 2)
+        if abs(error[middle] - final) > 3 or swing[middle] < 0.9:
+            settled = stop
+    return 1e9 * (settled - t_start)
+
+
+@pytest.mark.parametrize("tau, swing_tau", [(5e-9, 0.0), (2e-9, 0.0), (1e-9, 6e-9)])
+def test_settling_of_known_decay(tau, swing_tau):
+    record, error, swing = waking_gates(t_on=10e-9, tau=tau, swing_tau=swing_tau)
+    result = measure.settling_time(record, VDD, 5e-9)
+    expected = expected_settling(record, error, swing, 5e-9)
+    assert result["settle_ns"] == pytest.approx(expected, abs=1e9 / F_LO)
+    assert result["final_phase_error_deg"] == pytest.approx(1.0, abs=0.05)
+
+
+def test_settling_tracks_a_slower_decay():
+    fast = measure.settling_time(waking_gates(10e-9, 2e-9)[0], VDD, 5e-9)["settle_ns"]
+    slow = measure.settling_time(waking_gates(10e-9, 4e-9)[0], VDD, 5e-9)["settle_ns"]
+    # 19 deg decaying to within 3 deg takes tau ln(19/3), so twice the tau
+    # adds 1.85 ns
+    assert slow - fast == pytest.approx(2e-9 * math.log(19 / 3) * 1e9, abs=2 * 1e9 / F_LO)
+
+
+def test_settling_that_never_reaches_full_swing_fails():
+    record, _, _ = waking_gates(10e-9, 2e-9)
+    record["lo90"] = VDD / 2 + 0.8 * (record["lo90"] - VDD / 2)
+    with pytest.raises(measure.MeasureError, match="full swing"):
+        measure.settling_time(record, VDD, 5e-9)
+
+
+def test_settling_still_moving_at_the_end_fails():
+    record, _, _ = waking_gates(10e-9, 20e-9, start_error_deg=40.0, span=40e-9)
+    with pytest.raises(measure.MeasureError):
+        measure.settling_time(record, VDD, 5e-9)
+
+
+def test_gates_switching_before_the_start_fail():
+    record, _, _ = waking_gates(1e-9, 0.5e-9)
+    with pytest.raises(measure.MeasureError, match="before the start"):
+        measure.settling_time(record, VDD, 30e-9)
+
+
+def test_settling_without_switching_fails():
+    record, _, _ = waking_gates(10e-9, 2e-9)
+    record["lo0"] = np.zeros_like(record["time"])
+    with pytest.raises(measure.MeasureError, match="does not switch"):
+        measure.settling_time(record, VDD, 5e-9)
+
+
+@pytest.mark.parametrize("bench", ["wake", "startup"])
+def test_settling_cli(tmp_path, bench):
+    record, error, swing = waking_gates(10e-9, 3e-9)
+    record["t_start"] = np.full_like(record["time"], 5e-9)
+    write_wrdata(tmp_path / f"{bench}.dat", record, ["lo0", "lo90", "lo180", "lo270", "t_start"])
+    result = run_cli(bench, "--dir", str(tmp_path), "--vdd", str(VDD))
+    assert result.returncode == 0, result.stderr
+    value = figures(result.stdout)[f"{bench}_ns"]
+    assert value == pytest.approx(expected_settling(record, error, swing, 5e-9), abs=1e9 / F_LO)
+
+
+def test_settling_cli_without_start_fails(tmp_path):
+    record, _, _ = waking_gates(10e-9, 3e-9)
+    write_wrdata(tmp_path / "wake.dat", record, ["lo0", "lo90", "lo180", "lo270"])
+    result = run_cli("wake", "--dir", str(tmp_path), "--vdd", str(VDD))
+    assert result.returncode != 0
+    assert "t_start" in result.stderr
+    assert " = " not in result.stdout

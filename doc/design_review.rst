@@ -1,0 +1,131 @@
+Design review
+=============
+
+The plan was reviewed before any circuit was drawn, by reviewers who worked
+concrete cases through it by hand. A second reading of the plan and the
+specification added three more cases (R1 to R3 below), each of which was then
+run on the shortest bench that shows it. Every case is kept here with the run
+or test that covers it. Figures named here come from schematic runs of
+``signoff sim`` or ``signoff run`` on ``signoff/iq_downmixer.toml``; none is
+from an extracted layout yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 10 30 22
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - 1
+     - tt and ss_cold, 0.4 V EMF: a resistively loaded pair swinging 0.40 to
+       0.46 V into a 300 ohm filter gives HD3 of -38 to -50 dBc, which is 0.5 to
+       1.4 deg of phase error against 0.4 budgeted.
+     - blocks phase_band_mismatch
+     - Filter driven at 0.3 V peak differential, R of 1 kohm, C1 94.7 fF and C2
+       49.4 fF, no load capacitor on the buffer. The buffer tail was raised to
+       4.5 mA to reach -50 dBc at the slow corners.
+     - Row ``filter_hd3`` (phase bench, every corner and LO frequency);
+       ``buffer`` bench at every corner and at the crossings.
+   * - 2
+     - ss_cold: Vtn + abs(Vtp) is above the supply, so a self-biased inverter
+       sits below threshold and the chain does not switch, while a linear
+       filter still shows 90 deg.
+     - blocks phase, gain, wake and start-up rows
+     - Gain stages with a vbp-mirrored PMOS and an rhigh self-biased NMOS.
+       Three gain stages and three inverters were needed for full swing at
+       ss_cold. The phase figure comes from gate crossings, so a chain that
+       does not switch fails.
+     - ``loop`` bench prints the first-stage gain at f_lo at every corner; rows
+       ``gate_swing`` and ``phase_band``; the measurement's tests of gates
+       that do not switch.
+   * - 3
+     - ff_hot, EN low, LO driven: the reference current kept flowing into its
+       diode draws 25 times the 2 uA limit, and a bench returning IBIAS to
+       ground hides it.
+     - blocks power_down_current
+     - A PMOS switch opens the IBIAS path in power-down. The benches feed IBIAS
+       from a PMOS mirror on VDD, so the figure counts it.
+     - ``pdown`` bench at every corner prints idd_ua and the IBIAS pin current.
+   * - 4
+     - tt: the two quads share the RF node behind 50 ohm a side, so an LO phase
+       error reaches the IF as k p with k of 1.3 to 1.4, and a model of the LO
+       path alone reads image rejection 2 to 3 dB high.
+     - blocks model_agreement
+     - The model will carry the shared-source switched network with the
+       switch resistance from a mixer run at the same corner.
+     - Not built yet: the model and its bench are listed in signoff/pending.
+   * - 5
+     - tt: leaving the buffer's third harmonic out of the model moves its image
+       rejection by 3 to 4 dB.
+     - blocks model_agreement
+     - The model will take the buffer's complex a3/a1 from a buffer run and
+       pass it through the cascade at f and 3f.
+     - Not built yet: listed with the model in signoff/pending.
+   * - 6
+     - tt, 1 pF coupling: gain at the switch nodes misses 0.6 to 1.9 dB lost
+       between the RF pins and the switches.
+     - misreports gain_band
+     - Gain is taken from the pins. The coupling capacitors are 8.5 pF a side,
+       because the switch node is held by the IF capacitors and 4 pF still lost
+       0.47 dB.
+     - ``irr`` bench prints gain_db from the pins, gain_switch_db and their
+       difference, coupling_loss_db.
+   * - 7
+     - tt: 0.4 V at the filter gives 101 to 106 mV per phase with the drivers'
+       load, not the unloaded 112.6 mV.
+     - costs margin
+     - Levels budgeted from the loaded filter.
+     - ``phase`` bench prints the amplitude at each driver input.
+   * - 8
+     - 20 fixed-seed samples estimate sigma within about 16%, so a design
+       meeting the 3 deg row on a linear sum fails it by the seed set alone
+       about 8% of the time.
+     - costs margin
+     - Random shares summed in quadrature, and mean plus 1.26 times the
+       3-sigma figure kept under 3 deg.
+     - Row ``phase_band_mismatch``, which is not met yet (signoff/pending).
+       The mismatch work that brings the drivers into this budget is still to
+       come.
+   * - 9
+     - A 1.1 us start-up transient at four corners costs 210 to 235
+       CPU-minutes against 160.
+     - minor
+     - Every bench records its simulated length, step and CPU time at ss_hot.
+       The start-up bench ramps the supply in 50 ns and runs 352 ns.
+     - benches/README.md, from one timing run of each bench at ss_hot.
+   * - R1
+     - ss_hot: capacitance spread along each rsil lags its transfer admittance
+       by wRCp/6, which breaks the filter's exact quadrature by 1.5 to 1.7 deg
+       (-0.8 deg at ss_cold). A resistor model with the capacitance at its
+       ends shows none of it.
+     - blocks phase_band on the budget
+     - Each resistor is simulated as five series rsil units. A short rsil in
+       series with each capacitor (33 and 63 ohm) lags that branch by the same
+       amount, which leaves under 0.1 deg at every corner.
+     - Row ``ppf2_quadrature`` (ppf2 bench, every corner).
+   * - R2
+     - The locked corners leave out fast and hot at low supply, and passives
+       against transistors (slow and cold with high passives, slow and hot
+       with low passives, fast and hot with high passives).
+     - unknown until run
+     - One-time runs of every block bench and the phase bench at six
+       crossings.
+     - ``make crossings``, recorded in doc/crossings.rst.
+   * - R3
+     - The LO input range of 0.3 to 0.6 V EMF is never simulated: at 0.3 V a
+       driver gets about 37 mV, and at 0.6 V the buffer's HD3 rises by 7 dB or
+       more.
+     - could pass sign-off and fail inside the input range
+     - The phase bench runs at both ends of the range at every corner. The
+       buffer's HD3 at 0.6 V is -38 dBc at ss_hot, well over the -50 dBc it is
+       held to at 0.4 V, but the phase error there stays inside 3 deg.
+     - Rows ``phase_lo_range`` and ``gate_swing_lo_range`` (phase_range bench,
+       every corner, 2.40 and 2.48 GHz).
+
+Two points were raised without a worked failing case. Leakage of the drivers'
+large output PMOS devices at ff_hot was estimated at 0.7 to 1.7 uA; the
+``pdown`` bench reads 1.35 uA for the whole circuit there. The first stage's
+bias-current mismatch was estimated at 2 to 3 deg 3-sigma; mismatch runs of the
+drivers show a larger figure, which is the open phase_band_mismatch row.
