@@ -27,7 +27,7 @@ signoff: venv
 	PATH=$(CURDIR)/.venv/bin:$$PATH signoff run $(CONFIG)
 
 # One-time runs of the block benches at the crossings that the sign-off
-# corners leave out; read each log and record the figures in doc/crossings.md.
+# corners leave out; read each log and record the figures in doc/crossings.rst.
 CROSSINGS := ff_cold ss_hot_high_vdd ff_hot_low_vdd ss_cold_high_rc ss_hot_low_rc ff_hot_high_rc
 CROSSING_BENCHES := ppf2 loop buffer core mixer phase
 
@@ -37,6 +37,8 @@ crossings: venv
 	  for bench in $(CROSSING_BENCHES); do \
 	    PATH=$(CURDIR)/.venv/bin:$$PATH signoff sim benches/crossings.toml $$bench \
 	      --corner $$corner --samples 0 > build/crossings/$$bench.$$corner.log 2>&1; \
+	    cat build/signoff/crossings.sim.$$bench/spec/$$bench/*/run.log \
+	      > build/crossings/$$bench.$$corner.run.log; \
 	  done; \
 	done
 

@@ -109,9 +109,10 @@ from an extracted layout yet.
      - The locked corners leave out fast and hot at low supply, and passives
        against transistors (slow and cold with high passives, slow and hot
        with low passives, fast and hot with high passives).
-     - unknown until run
+     - a gap in the runs; the predicted HD3 rise at ss_cold with high
+       passives did not appear (-52.4 dBc against -50.8 dBc at ss_cold)
      - One-time runs of every block bench and the phase bench at six
-       crossings.
+       crossings. Every row they feed was met there.
      - ``make crossings``, recorded in doc/crossings.rst.
    * - R3
      - The LO input range of 0.3 to 0.6 V EMF is never simulated: at 0.3 V a

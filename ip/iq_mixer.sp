@@ -20,6 +20,7 @@ xbias_n switch_n vcm vss rhigh w=0.5u l=1.64u b=0
 
 * I quad
 * 16 um for 128 ohm on at ss_cold (gate 1.08 V, source 0.25 V), 69 ohm at tt
+* Vth 0.52 V at L 0.13 (ss_cold table): 0.31 V of overdrive at the source's 0.25 V
 xi_p0 if_ip lo0 switch_p vss sg13_lv_nmos w=16u l=0.13u ng=8
 xi_n0 if_in lo0 switch_n vss sg13_lv_nmos w=16u l=0.13u ng=8
 xi_p180 if_ip lo180 switch_n vss sg13_lv_nmos w=16u l=0.13u ng=8

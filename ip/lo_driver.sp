@@ -55,18 +55,22 @@ xpullup trip pdb vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
 
 * first inverter, AC-coupled and biased at its trip point
 * 100 fF coupling, seven times the inverter's input
+* trip 0.61 V at tt and 0.54 V at ss_hot for a 2:1 P/N (inverter tables)
 xcouple_trip stage3 square cap_cmim w=8.16u l=8.16u
 xbias_trip trip square vss rhigh w=0.5u l=33.8u b=0
 xinv1_p inverted1 square vdd vdd sg13_lv_pmos w=6u l=0.13u ng=3
 xinv1_n inverted1 square vss vss sg13_lv_nmos w=3u l=0.13u ng=2
 
 * second inverter, fan-out 2.7
+* FO4 delay 39 ps at tt and 58 ps at ss_hot for Wn 8 um (inverter tables)
 xinv2_p inverted2 inverted1 vdd vdd sg13_lv_pmos w=16u l=0.13u ng=8
 xinv2_n inverted2 inverted1 vss vss sg13_lv_nmos w=8u l=0.13u ng=4
 
 * output inverter
 * 10-90% under 40 ps at ss_hot into two 16 um switch gates and 15 fF,
 * PMOS 2.75 times the NMOS for equal edges there
+* Cin 38 fF for Wn 8 / Wp 16 at ss_hot (inverter table), so this stage
+* loads the second inverter about 2.7 times its own input
 xinv3_p out inverted2 vdd vdd sg13_lv_pmos w=44u l=0.13u ng=22
 xinv3_n out inverted2 vss vss sg13_lv_nmos w=16u l=0.13u ng=8
 

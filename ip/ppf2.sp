@@ -11,7 +11,10 @@ xu4 n3 n4 vss rsil w=1u l=27.8u b=0
 xu5 n4 b vss rsil w=1u l=27.8u b=0
 .ends ppf2_r
 
-* Output k takes R from input k and C from input k+90, so o90 lags o0.
+* Second-order cascade with staggered poles, sized from its transfer function
+* G2 (Explicit Analysis of RC Polyphase Filter for I, Q Signal Generation and
+* Image Rejection, Section IV). Output k takes R from input k and C from input
+* k+90, so o90 lags o0.
 * Each capacitor has a small rsil in series that lags its branch by the
 * same wRsC as the distributed capacitance lags the resistor branch
 * (Rs C = R Cp / 6); both scale with frequency and rsil spread, so
