@@ -110,7 +110,8 @@ from an extracted layout yet.
        against transistors (slow and cold with high passives, slow and hot
        with low passives, fast and hot with high passives).
      - a gap in the runs; the predicted HD3 rise at ss_cold with high
-       passives did not appear (-52.4 dBc against -50.8 dBc at ss_cold)
+       passives did not appear (-52.4 dBc against -50.8 dBc at ss_cold,
+       both from the buffer bench)
      - One-time runs of every block bench and the phase bench at six
        crossings. Every row they feed was met there.
      - ``make crossings``, recorded in doc/crossings.rst.
@@ -120,13 +121,15 @@ from an extracted layout yet.
        more.
      - could pass sign-off and fail inside the input range
      - The phase bench runs at both ends of the range at every corner. The
-       buffer's HD3 at 0.6 V is -38 dBc at ss_hot, well over the -50 dBc it is
-       held to at 0.4 V, but the phase error there stays inside 3 deg.
+       buffer's HD3 at 0.6 V is -37.6 dBc at ss_hot (buffer bench), well over
+       the -50 dBc it is held to at 0.4 V, but the phase error there stays
+       inside 3 deg (1.87 deg at worst in the signoff run).
      - Rows ``phase_lo_range`` and ``gate_swing_lo_range`` (phase_range bench,
        every corner, 2.40 and 2.48 GHz).
 
 Two points were raised without a worked failing case. Leakage of the drivers'
 large output PMOS devices at ff_hot was estimated at 0.7 to 1.7 uA; the
-``pdown`` bench reads 1.35 uA for the whole circuit there. The first stage's
-bias-current mismatch was estimated at 2 to 3 deg 3-sigma; mismatch runs of the
-drivers show a larger figure, which is the open phase_band_mismatch row.
+``pdown`` bench reads 1.35 uA for the whole circuit there in the signoff run.
+The first stage's bias-current mismatch was estimated at 2 to 3 deg 3-sigma;
+the 20 mismatch samples of the signoff run give a sigma of 2.1 deg in the
+whole chain's quadrature error, which is the open phase_band_mismatch row.
