@@ -15,10 +15,4 @@ xdrive90 vdd vss o90 lo90 vbp pd lo_driver
 xdrive180 vdd vss o180 lo180 vbp pd lo_driver
 xdrive270 vdd vss o270 lo270 vbp pd lo_driver
 
-* wire loads
-cwire_o0 o0 vss 5f
-cwire_o90 o90 vss 5f
-cwire_o180 o180 vss 5f
-cwire_o270 o270 vss 5f
-
 .ends lo_core

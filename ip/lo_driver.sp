@@ -74,18 +74,4 @@ xinv2_n inverted2 inverted1 vss vss sg13_lv_nmos w=8u l=0.13u ng=4
 xinv3_p out inverted2 vdd vdd sg13_lv_pmos w=44u l=0.13u ng=22
 xinv3_n out inverted2 vss vss sg13_lv_nmos w=16u l=0.13u ng=8
 
-* wire loads
-cwire_ngate1 ngate1 vss 1f
-cwire_pgate1 pgate1 vss 1f
-cwire_ngate2 ngate2 vss 1f
-cwire_pgate2 pgate2 vss 1f
-cwire_ngate3 ngate3 vss 1f
-cwire_pgate3 pgate3 vss 1f
-cwire_stage1 stage1 vss 2f
-cwire_stage2 stage2 vss 2f
-cwire_stage3 stage3 vss 2f
-cwire_square square vss 1f
-cwire_inverted1 inverted1 vss 2f
-cwire_inverted2 inverted2 vss 3f
-
 .ends lo_driver

@@ -49,10 +49,4 @@ xc2b c2b o90 cap_cmim w=5.685u l=5.685u
 xc2c c2c o180 cap_cmim w=5.685u l=5.685u
 xc2d c2d o270 cap_cmim w=5.685u l=5.685u
 
-* wire loads
-cwm0 m0 vss 2f
-cwm90 m90 vss 2f
-cwm180 m180 vss 2f
-cwm270 m270 vss 2f
-
 .ends ppf2
