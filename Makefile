@@ -1,9 +1,10 @@
 # Build, tests and sign-off of the iq_downmixer IP.
 
 PYTHON ?= .venv/bin/python
+KLAYOUT_PYTHON ?= $(PYTHON_EXE)
 CONFIG := signoff/iq_downmixer.toml
 
-.PHONY: all venv tables test irr-tt signoff crossings pending clean
+.PHONY: all venv tables test irr-tt signoff crossings pending clean gds rules layout-plot
 
 all: tables test
 
@@ -41,6 +42,19 @@ crossings: venv
 	      > build/crossings/$$bench.$$corner.run.log; \
 	  done; \
 	done
+
+# The drawn LO core; KLayout's Python exports the kit's PCells and runs
+# the rule script and the picture.
+gds: venv
+	PYTHON_EXE=$(KLAYOUT_PYTHON) $(PYTHON) layout/lo_core.py
+
+# Under signoff the rule script also checks that the netlist signed off is
+# this layout's.
+rules:
+	$(KLAYOUT_PYTHON) layout/rules.py build/gds/lo_core.gds $(if $(SIGNOFF_NETLIST),--netlist $(SIGNOFF_NETLIST))
+
+layout-plot: gds
+	$(KLAYOUT_PYTHON) layout/plot.py build/gds/lo_core.gds doc/plots/lo_core_layout.png
 
 pending:
 	@cat signoff/pending
