@@ -26,10 +26,10 @@ xr1a i_p m0 vss ppf2_r
 xr1b q_p m90 vss ppf2_r
 xr1c i_n m180 vss ppf2_r
 xr1d q_n m270 vss ppf2_r
-xs1a q_p c1a vss rsil w=1u l=3.5u b=0
-xs1b i_n c1b vss rsil w=1u l=3.5u b=0
-xs1c q_n c1c vss rsil w=1u l=3.5u b=0
-xs1d i_p c1d vss rsil w=1u l=3.5u b=0
+xs1a q_p c1a vss rsil w=1u l=4.2u b=0
+xs1b i_n c1b vss rsil w=1u l=4.2u b=0
+xs1c q_n c1c vss rsil w=1u l=4.2u b=0
+xs1d i_p c1d vss rsil w=1u l=4.2u b=0
 xc1a c1a m0 cap_cmim w=7.895u l=7.895u
 xc1b c1b m90 cap_cmim w=7.895u l=7.895u
 xc1c c1c m180 cap_cmim w=7.895u l=7.895u
@@ -40,10 +40,10 @@ xr2a m0 o0 vss ppf2_r
 xr2b m90 o90 vss ppf2_r
 xr2c m180 o180 vss ppf2_r
 xr2d m270 o270 vss ppf2_r
-xs2a m90 c2a vss rsil w=1u l=7.8u b=0
-xs2b m180 c2b vss rsil w=1u l=7.8u b=0
-xs2c m270 c2c vss rsil w=1u l=7.8u b=0
-xs2d m0 c2d vss rsil w=1u l=7.8u b=0
+xs2a m90 c2a vss rsil w=1u l=8.2u b=0
+xs2b m180 c2b vss rsil w=1u l=8.2u b=0
+xs2c m270 c2c vss rsil w=1u l=8.2u b=0
+xs2d m0 c2d vss rsil w=1u l=8.2u b=0
 xc2a c2a o0 cap_cmim w=5.685u l=5.685u
 xc2b c2b o90 cap_cmim w=5.685u l=5.685u
 xc2c c2c o180 cap_cmim w=5.685u l=5.685u

@@ -16,59 +16,60 @@ OUT = ROOT / "build" / "gds"
 
 # element sizes of ip/ppf2.sp, um
 UNIT = {"w": 1.0, "l": 27.8}
-SERIES = {1: 3.5, 2: 7.8}
+SERIES = {1: 4.2, 2: 8.2}
 CAP = {1: 7.895, 2: 5.685}
 
-# Resistor rows: slots 2 um apart, each phase's five units in chain order
-# from the filter input. Each resistor is one block of adjacent units, so
-# that its links are short Metal1 bars at the heads. Units of the four
-# phases interleaved in one row need links of 10 to 30 um, about 1.7 fF a
-# node, which moves the filter 0.6 deg off quadrature at ss_hot. The I and
-# Q pairs mirror about slot 0, where both pairs have their centroid.
+# Resistor array: two rows of vertical units about the channel at y = 0,
+# row T above it and row B below, slots 2 um apart. Each phase is one path
+# of ten units, its R1 and then its R2, listed for phase 0 by slot and row
+# from the filter input. The other phases are its mirror images: 180 about
+# x = 0, 90 about the channel and 270 about both, so all four resistors of
+# a section carry the same wiring. The units of each section of a phase
+# lie on both sides of both axes. Their centroid is 0.2 um off x = 0 and,
+# with five units a resistor, a tenth of a row (3.4 um) off the channel:
+# below it for the I pair and above it for the Q pair.
 PITCH = 2.0
-CHAINS = {
-    0: (-6, -7, -8, -9, -10),
-    90: (-5, -4, -3, -2, -1),
-    180: (6, 7, 8, 9, 10),
-    270: (5, 4, 3, 2, 1),
-}
-DUMMY_SLOTS = (-11, 0, 11)
+PATH = ((-7.5, "T"), (-2.5, "T"), (-0.5, "B"), (4.5, "B"), (5.5, "B"),
+        (8.5, "B"), (6.5, "B"), (-1.5, "B"), (-3.5, "T"), (-9.5, "T"))
+DUMMY_SLOT = 10.5
+PHASES = {0: (1, 1), 180: (-1, 1), 90: (1, -1), 270: (-1, -1)}
 
-# heights in section 1; section 2 is its mirror image about the channel
+# Links between successive units. Edge links run on tracks beyond the
+# outer heads, given for phase 0 and for its x mirror: the mirror of a
+# link across x = 0 cannot share its track. Odd tracks are Metal2, even
+# ones Metal3, 1 um apart: with all of them on Metal2 0.7 um apart, the
+# links of neighbouring phases coupled enough to move the filter 0.8 deg
+# off quadrature. Crossings pass through the channel at the given
+# height, on Metal2 for the I pair and on Metal3 for the Q pair where they
+# cross; a bar joins adjacent heads, a skip hops one head on Metal2. The
+# link after R1 is the mid node.
+LINKS = (("edge", (1, 2)), ("cross", 0.8), ("edge", (1, 2)), ("bar", None), ("edge", (1, 2)),
+         ("skip", -1.4), ("edge", (4, 3)), ("cross", -1.6), ("edge", (4, 3)))
+MID = 4
+TRACK = 1.0
+
+# heights in the upper half; the lower half mirrors them
 HEAD = 0.2
-BOTTOM_VSS = -3.6
-CHANNEL = UNIT["l"] + 3.8
-SHIELDS = (0.0, 3.2, 6.4)
-MIRROR = 2 * (CHANNEL + 3.2)
-M_TRACK = {0: CHANNEL + 1.0, 180: CHANNEL + 2.2, 90: CHANNEL + 4.2, 270: CHANNEL + 5.4}
-AXIS = MIRROR - BOTTOM_VSS + 1.0
-BOTTOM = -9.0
+CHANNEL = 3.0
+LOW = CHANNEL - HEAD
+HIGH = CHANNEL + UNIT["l"] + HEAD
+SERIES2_Y = HIGH + 5.2
+SHIELDS = (HIGH + 6.0, HIGH + 9.6)
+LANES = (HIGH + 7.4, HIGH + 8.2, HIGH + 10.6, HIGH + 11.4)
+SERIES1_Y = HIGH + 12.6
+CAP1_Y = HIGH + 13.8
+TOP = CAP1_Y + CAP[1] + 1.4
+OUT_Y = 1.0
 
-# side columns, right side (the left one is its mirror image)
-INNER_TAP = 23.7
-COLUMN = 29.0
-STRIP = COLUMN + 7.5
-WIRE = {"inner": COLUMN + 10.5, "outer": COLUMN + 12.5}
-OUTER_TAP = COLUMN + 11.5
-EDGE = COLUMN + 14.5
-
-# capacitors (bottom of the MIM) and series resistors (start of the poly)
-C1_Y = {"below": CHANNEL - 1.4 - CAP[1], "above": CHANNEL + 7.8}
-C2_Y = {"upper": AXIS + 3.2, "lower": AXIS - 3.2 - CAP[2]}
-RS1_Y = C1_Y["below"] - 2.4 - SERIES[1] - HEAD
-RS2_Y = AXIS + 3.2 + CAP[2] + 1.8
-TOP = RS2_Y + SERIES[2] + 2.0
-
-# Nets of each side: its two outputs, the mid nodes that feed their series
-# resistors up the column, and the section 1 capacitors below and above the
-# channel with the inputs that feed them.
-SIDES = {
-    -1: {"upper": "o0", "lower": "o90", "m_outer": "m90", "m_inner": "m180",
-         "c1_below": "m0", "c1_above": "m270", "in_inner": "q_p", "in_outer": "i_p"},
-    1: {"upper": "o180", "lower": "o270", "m_outer": "m270", "m_inner": "m0",
-        "c1_below": "m180", "c1_above": "m90", "in_inner": "q_n", "in_outer": "i_n"},
-}
-INPUT_RUN = {"in_outer": -5.0, "in_inner": -7.4}
+# columns: substrate ties, capacitors, feeds, pins
+TIE = 23.0
+CAP1_X = 21.8
+SERIES1_X = 26.9
+CAP2_X = 28.6
+CAP2_Y = 2.8
+CAP2_TAP = 10.6
+FEED = 33.0
+EDGE = 34.0
 
 # Driver frame in the driver cell's own coordinates: input on the right edge
 # near the bottom, output on the left edge. The cell is placed so that the
@@ -76,6 +77,7 @@ INPUT_RUN = {"in_outer": -5.0, "in_inner": -7.4}
 DRIVER = {"width": 60.0, "height": 50.0, "in": (60.0, 1.0), "out": (0.0, 25.0)}
 DRIVER_GAP = 6.0
 EXIT = 6.0
+AXIS = 0.0
 
 # Supply and bias buses on Metal5 beside each driver column and across the
 # top, in this order outward from the drivers; the drivers tap them.
@@ -136,8 +138,7 @@ def kit_cells():
         "rsil_series2": ["rsil", {"w": f"{UNIT['w']}u", "l": f"{SERIES[2]}u"}],
         "cmim_section1": ["cmim", {"w": f"{CAP[1]}u", "l": f"{CAP[1]}u"}],
         "cmim_section2": ["cmim", {"w": f"{CAP[2]}u", "l": f"{CAP[2]}u"}],
-        "ptap_inner": ["ptap1", {"w": "1u", "l": f"{TOP - BOTTOM - 4.5:.3f}u"}],
-        "ptap_outer": ["ptap1", {"w": "1u", "l": f"{TOP - RS1_Y + 2.0:.3f}u"}],
+        "ptap": ["ptap1", {"w": "1u", "l": f"{2 * SHIELDS[1] + 1.0:.3f}u"}],
     }
     library = OUT / "kit_cells.gds"
     OUT.mkdir(parents=True, exist_ok=True)
@@ -146,112 +147,119 @@ def kit_cells():
     return {cell.name: cell for cell in gdstk.read_gds(str(library)).cells}
 
 
-def resistor(cell, kit, name, x, y, flip=False):
-    """A vertical rsil with its poly centred on x and starting at y (ending there if flip)."""
-    cell.add(gdstk.Reference(kit[name], (x - UNIT["w"] / 2, y), x_reflection=flip))
+def levels():
+    """Head level at the start of each unit of the path and after its last: 2 top, 1 channel, 0 bottom."""
+    level, out = 1, [1]
+    for _, row in PATH:
+        level = ({1, 2} if row == "T" else {0, 1}).difference({level}).pop()
+        out.append(level)
+    return out
 
 
-def section(cell, kit, flip):
-    """One resistor row: blocks of five units joined at their heads, and dummies."""
-    level = (lambda y: MIRROR - y) if flip else (lambda y: y)
-    top_head, bottom_head = level(UNIT["l"] + HEAD), level(-HEAD)
-    for slot in sorted({s for chain in CHAINS.values() for s in chain} | set(DUMMY_SLOTS)):
-        resistor(cell, kit, "rsil_unit", slot * PITCH, MIRROR if flip else 0.0, flip)
+def head_y(row, level):
+    return {("T", 1): LOW, ("T", 2): HIGH, ("B", 1): -LOW, ("B", 0): -HIGH}[(row, level)]
 
-    # odd links above the row, even ones below
-    for chain in CHAINS.values():
-        for k in range(1, 5):
-            head = top_head if k % 2 else bottom_head
-            hwire(cell, "Metal1", chain[k - 1] * PITCH, chain[k] * PITCH, head, 0.26)
 
-    # dummies tied to vss: the end ones to the taps, the middle one by stubs
+class Pen:
+    """Draws geometry given in phase 0's frame for one phase, with the Q pair's crossings on Metal3."""
+
+    def __init__(self, cell, phase):
+        self.cell = cell
+        self.sx, self.sy = PHASES[phase]
+        self.cross = "Metal2" if self.sy > 0 else "Metal3"
+
+    def layer(self, name):
+        return self.cross if name == "cross" else name
+
+    def hwire(self, layer, x0, x1, y, width=0.2):
+        hwire(self.cell, self.layer(layer), self.sx * x0, self.sx * x1, self.sy * y, width)
+
+    def vwire(self, layer, x, y0, y1, width=0.2):
+        vwire(self.cell, self.layer(layer), self.sx * x, self.sy * y0, self.sy * y1, width)
+
+    def via(self, x, y, bottom, top):
+        via(self.cell, self.sx * x, self.sy * y, self.layer(bottom), self.layer(top))
+
+    def place(self, kit_cell, x, y, rotation):
+        """A kit cell by its origin, mirrored with the phase."""
+        turn, flip = rotation, False
+        if self.sy < 0:
+            flip, turn = not flip, -turn
+        if self.sx < 0:
+            flip, turn = not flip, math.pi - turn
+        self.cell.add(gdstk.Reference(kit_cell, (self.sx * x, self.sy * y), rotation=turn, x_reflection=flip))
+
+
+def units(cell, kit):
+    """Forty units, a dummy at each end of each row, and the substrate ties beside them."""
+    for sx, sy in PHASES.values():
+        for slot, row in PATH:
+            up = (row == "T") == (sy > 0)
+            y = CHANNEL if up else -CHANNEL - UNIT["l"]
+            cell.add(gdstk.Reference(kit["rsil_unit"], (sx * slot * PITCH - UNIT["w"] / 2, y)))
     for side in (-1, 1):
-        for head in (top_head, bottom_head):
-            hwire(cell, "Metal1", side * 11 * PITCH, side * (INNER_TAP - 0.3), head, 0.26)
-    for head, tie in ((top_head, level(CHANNEL)), (bottom_head, level(BOTTOM_VSS))):
-        vwire(cell, "Metal1", 0.0, head, tie, 0.16)
-        via(cell, 0.0, tie, "Metal1", "Metal2")
+        x = side * DUMMY_SLOT * PITCH
+        for y in (CHANNEL, -CHANNEL - UNIT["l"]):
+            cell.add(gdstk.Reference(kit["rsil_unit"], (x - UNIT["w"] / 2, y)))
+        for y in (LOW, HIGH, -LOW, -HIGH):
+            hwire(cell, "Metal1", x, side * TIE, y, 0.26)
+        cell.add(gdstk.Reference(kit["ptap"], (side * TIE - 0.5, -SHIELDS[1] - 0.5)))
 
 
-def channel(cell):
-    """Mid nodes: straps between the sections onto full-width tracks between grounded lines.
-
-    Every mid node gets the same track, so their wire capacitances are equal,
-    which leaves quadrature alone; a difference of 1 fF between the I and Q
-    pairs moves it 0.05 deg at ss_cold. Coupling within a differential pair
-    is harmless too, but 1 fF from m0 to m90 moves it 0.14 deg, so a grounded
-    line parts the I pair's tracks from the Q pair's.
-    """
-    span = COLUMN + 12.5
-    for offset in SHIELDS:
-        y = CHANNEL + offset
-        hwire(cell, "Metal2", -span, span, y)
-        for x in (-INNER_TAP, INNER_TAP):
-            via(cell, x, y, "Metal1", "Metal2")
-    for phase, chain in CHAINS.items():
-        x = chain[-1] * PITCH
-        vwire(cell, "Metal1", x, UNIT["l"] + HEAD, MIRROR - UNIT["l"] - HEAD, 0.16)
-        via(cell, x, M_TRACK[phase], "Metal1", "Metal2")
-        hwire(cell, "Metal2", -span, span, M_TRACK[phase])
-
-    # vss lines for the middle dummy's outer heads
-    for side in (-1, 1):
-        hwire(cell, "Metal3", 0.0, side * INNER_TAP, BOTTOM_VSS)
-        via(cell, side * INNER_TAP, BOTTOM_VSS, "Metal1", "Metal3")
-        top_vss = MIRROR - BOTTOM_VSS
-        hwire(cell, "Metal2", 0.0, side * 9.0, top_vss)
-        via(cell, side * 9.0, top_vss, "Metal2", "Metal3")
-        vwire(cell, "Metal3", side * 9.0, AXIS - 2.0, top_vss)
-    via(cell, 0.0, BOTTOM_VSS, "Metal1", "Metal3")
+def links(pen):
+    """Phase 0's nine links, drawn for the pen's phase."""
+    level = levels()
+    for k, (kind, spec) in enumerate(LINKS):
+        (s0, r0), (s1, r1) = PATH[k], PATH[k + 1]
+        x0, x1 = s0 * PITCH, s1 * PITCH
+        y0, y1 = head_y(r0, level[k + 1]), head_y(r1, level[k + 1])
+        if kind == "edge":
+            track = spec[0] if pen.sx > 0 else spec[1]
+            y = y0 + math.copysign(TRACK * track, y0)
+            metal = "Metal2" if track % 2 else "Metal3"
+            for x in (x0, x1):
+                pen.vwire("Metal1", x, y0, y)
+                pen.via(x, y, "Metal1", metal)
+            pen.hwire(metal, x0, x1, y)
+        elif kind == "cross":
+            for x, y_head in ((x0, y0), (x1, y1)):
+                pen.via(x, y_head, "Metal1", "cross")
+                pen.vwire("cross", x, y_head, spec)
+            pen.hwire("cross", x0, x1, spec)
+        elif kind == "bar":
+            pen.hwire("Metal1", x0, x1, y0, 0.26)
+        else:
+            for x in (x0, x1):
+                pen.via(x, y0, "Metal1", "Metal2")
+                pen.vwire("Metal2", x, y0, spec)
+            pen.hwire("Metal2", x0, x1, spec)
 
 
-def outputs(cell, side, nets):
-    """Filter outputs: risers of equal length from the heads, shielded Metal3 runs outward."""
-    head = MIRROR + HEAD
-    for chain_phase, y in ((int(nets["upper"][1:]), AXIS + 1.0), (int(nets["lower"][1:]), AXIS - 1.0)):
-        x = CHAINS[chain_phase][0] * PITCH
-        via(cell, x, head, "Metal1", "Metal2")
-        vwire(cell, "Metal2", x, head, y)
-        via(cell, x, y, "Metal2", "Metal3")
-        hwire(cell, "Metal3", x, side * EDGE, y)
-
-    # shields between and beside the runs, and between the risers
-    for y in (AXIS - 2.0, AXIS, AXIS + 2.0):
-        hwire(cell, "Metal3", side * (9.0 - 0.195), side * EDGE, y)
-        via(cell, side * INNER_TAP, y, "Metal1", "Metal3")
-    vwire(cell, "Metal2", side * 5.5 * PITCH, head - 0.2, AXIS - 2.0)
-    via(cell, side * 5.5 * PITCH, AXIS - 2.0, "Metal2", "Metal3")
+def mid_track(pen):
+    """Ends of the mid node's track (the end nearer x = 0 first), its height and metal."""
+    level = levels()
+    (s0, r0), (s1, _) = PATH[MID], PATH[MID + 1]
+    inner, outer = sorted((s0 * PITCH, s1 * PITCH), key=abs)
+    y_head = head_y(r0, level[MID + 1])
+    track = LINKS[MID][1][0] if pen.sx > 0 else LINKS[MID][1][1]
+    return inner, outer, y_head + math.copysign(TRACK * track, y_head), "Metal2" if track % 2 else "Metal3"
 
 
-def inputs(cell, side, nets):
-    """Filter inputs: risers to the bottom edge and runs to the section 1 series resistors."""
-    for place, rs_x in (("in_outer", COLUMN + 1.0), ("in_inner", COLUMN - 1.0)):
-        phase = 0 if place == "in_outer" else 90
-        x, y = side * abs(CHAINS[phase][0]) * PITCH, INPUT_RUN[place]
-        via(cell, x, -HEAD, "Metal1", "Metal2")
-        vwire(cell, "Metal2", x, -HEAD, BOTTOM)
-        via(cell, x, y, "Metal2", "Metal3")
-        hwire(cell, "Metal3", x, side * rs_x, y)
-        via(cell, side * rs_x, y, "Metal2", "Metal3")
-        vwire(cell, "Metal2", side * rs_x, y, RS1_Y - HEAD)
-        via(cell, side * rs_x, RS1_Y - HEAD, "Metal1", "Metal2")
+def series(pen, kit, section, x, y, toward):
+    """A horizontal series rsil with a head at x, running toward -x or +x; returns its far head."""
+    length = SERIES[section]
+    name = f"rsil_series{section}"
+    if toward < 0:
+        pen.place(kit[name], x - HEAD, y - UNIT["w"] / 2, math.pi / 2)
+    else:
+        pen.place(kit[name], x + HEAD, y + UNIT["w"] / 2, -math.pi / 2)
+    return x + toward * (length + 2 * HEAD)
 
 
-def series_row(cell, kit, name, side, y, flip, slots):
-    """Series rsil in a row across the column, dummies at its ends; returns the head heights."""
-    length = SERIES[1 if name == "rsil_series1" else 2]
-    for x in slots:
-        resistor(cell, kit, name, side * x, y, flip)
-    heads = (y - HEAD, y + length + HEAD) if not flip else (y + HEAD, y - length - HEAD)
-    for x, tap in ((slots[0], OUTER_TAP + 0.3), (slots[-1], INNER_TAP - 0.3)):
-        for head in heads:
-            hwire(cell, "Metal1", side * x, side * tap, head, 0.26)
-    return heads
-
-
-def capacitor(cell, kit, name, x, y):
+def capacitor(cell, kit, section, x, y):
     """A MIM capacitor centred on x with its MIM from y upward; returns its top plate's box."""
-    side = CAP[1 if name == "cmim_section1" else 2]
+    name = f"cmim_section{section}"
+    side = CAP[section]
     x0, y0 = on_grid(x - side / 2), on_grid(y)
     cell.add(gdstk.Reference(kit[name], (x0, y0)))
     layer, datatype = LAYERS["TopMetal1"]
@@ -259,91 +267,121 @@ def capacitor(cell, kit, name, x, y):
     return x0 + left, y0 + bottom, x0 + right, y0 + top
 
 
-def column(cell, kit, side, nets):
-    """Side column: the capacitors of one side and their series resistors."""
-    x = side * COLUMN
+def output(pen, kit):
+    """Output from the last unit along the channel to the edge, under its section 2 capacitor."""
+    x, y = PATH[-1][0] * PITCH, LOW
+    pen.via(x, y, "Metal1", "Metal2")
+    pen.vwire("Metal2", x, y, OUT_Y)
+    pen.via(x, OUT_Y, "Metal2", "Metal3")
+    pen.hwire("Metal3", x, -EDGE, OUT_Y)
+    pen.via(-CAP2_X, OUT_Y, "Metal3", "Metal5")
+    pen.vwire("Metal5", -CAP2_X, OUT_Y, CAP2_Y, 0.62)
+    bottom = CAP2_Y + 0.6 if pen.sy > 0 else -CAP2_Y - 0.6 - CAP[2]
+    plate = capacitor(pen.cell, kit, 2, -pen.sx * CAP2_X, bottom)
 
-    # section 2 capacitors on the output runs, their series resistors beyond
-    # them, fed by the mid nodes' wires up the outer edge
-    for sign, place, cap_y in ((1, "outer", C2_Y["upper"]), (-1, "inner", C2_Y["lower"])):
-        run = AXIS + sign
-        plate = capacitor(cell, kit, "cmim_section2", x, cap_y)
-        via(cell, x, run, "Metal3", "Metal5")
-        box(cell, "Metal5", x - 0.31, run, x + 0.31, AXIS + sign * 2.6)
+    # top plate up to the tap of its feed
+    pen.via(-CAP2_X, CAP2_TAP, "Metal4", "TopMetal1")
+    inner = plate[3] if pen.sy > 0 else plate[1]
+    x = -pen.sx * CAP2_X
+    box(pen.cell, "TopMetal1", x - 0.82, pen.sy * CAP2_TAP, x + 0.82, inner - pen.sy * 0.5)
 
-        rs_y = AXIS + sign * (RS2_Y - AXIS)
-        near, far = series_row(cell, kit, "rsil_series2", side, rs_y, sign < 0,
-                               (COLUMN + 2.0, COLUMN, COLUMN - 2.0))
-        via(cell, x, near, "Metal1", "TopMetal1")
-        box(cell, "TopMetal1", x - 0.82, plate[3] - 0.5 if sign > 0 else plate[1] + 0.5, x + 0.82, near)
-        via(cell, x, far, "Metal1", "Metal3")
-        hwire(cell, "Metal3", x, side * WIRE[place], far)
-        via(cell, side * WIRE[place], far, "Metal3", "Metal4")
 
-    # Both wires run the full height, so the I and Q mid nodes see the same
-    # wire, with a grounded Metal4 line between them.
-    top = RS2_Y + SERIES[2] + HEAD
-    for place in ("inner", "outer"):
-        phase = int(nets[f"m_{place}"][1:])
-        via(cell, side * WIRE[place], M_TRACK[phase], "Metal2", "Metal4")
-        vwire(cell, "Metal4", side * WIRE[place], CHANNEL, top)
-    vwire(cell, "Metal4", side * OUTER_TAP, CHANNEL - 0.8, top + 0.5)
-    via(cell, side * OUTER_TAP, CHANNEL - 0.8, "Metal1", "Metal4")
+def mid_node(pen, kit):
+    """Mid node: its capacitor off the track's outer end, its section 2 series rsil off the inner end."""
+    inner, outer, y, _ = mid_track(pen)
+    side = math.copysign(1, y)
 
-    # grounded Metal4 and Metal5 between the two outputs' capacitor taps
-    for metal in ("Metal4", "Metal5"):
-        hwire(cell, metal, x - 3.0, x + 3.0, AXIS)
-    for dx in (-3.0, 3.0):
-        via(cell, x + dx, AXIS, "Metal3", "Metal5")
+    # section 1 capacitor, bottom plate on the mid node
+    pen.via(outer, y, "Metal1", "Metal5")
+    pen.vwire("Metal5", outer, y, side * (CAP1_Y - 0.3), 0.62)
+    bottom = CAP1_Y if pen.sy * side > 0 else -CAP1_Y - CAP[1]
+    plate = capacitor(pen.cell, kit, 1, pen.sx * CAP1_X, bottom)
 
-    # section 1 capacitors below and above the channel
-    plates = {}
-    for place, foot in (("below", C1_Y["below"] + CAP[1] + 0.6), ("above", C1_Y["above"] - 0.6)):
-        plates[place] = capacitor(cell, kit, "cmim_section1", x, C1_Y[place])
-        track = M_TRACK[int(nets[f"c1_{place}"][1:])]
-        via(cell, x, track, "Metal2", "Metal5")
-        box(cell, "Metal5", x - 0.31, foot, x + 0.31, track)
+    # its series rsil beyond the plate, joined to the top plate on TopMetal1
+    far_1 = series(pen, kit, 1, SERIES1_X, side * SERIES1_Y, 1)
+    pen.via(SERIES1_X, side * SERIES1_Y, "Metal1", "TopMetal1")
+    edge = plate[2] if pen.sx > 0 else plate[0]
+    box(pen.cell, "TopMetal1", edge - pen.sx * 1.0, (plate[1] + plate[3]) / 2,
+        pen.sx * (SERIES1_X + 0.95), pen.sy * side * SERIES1_Y)
 
-    # their series resistors at the bottom of the column; the upper
-    # capacitor's plate comes down a TopMetal1 strip at the edge
-    _, tops = series_row(cell, kit, "rsil_series1", side, RS1_Y, False,
-                         (COLUMN + 3.0, COLUMN + 1.0, COLUMN - 1.0, COLUMN - 3.0))
-    inner_x, outer_x = side * (COLUMN - 1.0), side * (COLUMN + 1.0)
-    via(cell, inner_x, tops, "Metal1", "TopMetal1")
-    box(cell, "TopMetal1", inner_x - 0.82, tops, inner_x + 0.82, plates["below"][1] + 0.5)
-    strip = side * STRIP
-    bottom = plates["above"][1]
-    via(cell, outer_x, tops, "Metal1", "Metal5")
-    hwire(cell, "Metal5", outer_x, strip, tops, 0.62)
-    via(cell, strip, tops, "Metal5", "TopMetal1")
-    box(cell, "TopMetal1", strip - 0.82, tops - 0.95, strip + 0.82, bottom + 3.0)
-    box(cell, "TopMetal1", strip, bottom + 1.36, x, bottom + 3.0)
+    # section 2 series rsil toward x = 0
+    pen.vwire("Metal1", inner, y, side * SERIES2_Y)
+    return far_1, series(pen, kit, 2, inner, side * SERIES2_Y, -1), side
 
-    # substrate ties beside the rows and at the outer edge
-    for name, tap, y in (("ptap_inner", INNER_TAP, BOTTOM + 4.5), ("ptap_outer", OUTER_TAP, RS1_Y - 2.0)):
-        cell.add(gdstk.Reference(kit[name], (side * tap - 0.5, y)))
+
+def lane_route(cell, x0, y0, lane, x1, y1):
+    """Metal4 from (x0, y0) to a Metal3 lane, along it to x1, and Metal4 on to (x1, y1)."""
+    vwire(cell, "Metal4", x0, y0, lane)
+    via(cell, x0, lane, "Metal3", "Metal4")
+    hwire(cell, "Metal3", x0, x1, lane)
+    via(cell, x1, lane, "Metal3", "Metal4")
+    vwire(cell, "Metal4", x1, lane, y1)
+
+
+# Each mid node feeds the section 2 capacitor of the phase 90 behind it.
+# The feeds of the Q mid nodes cross to the far side of the filter, those
+# of the I mid nodes stay on their own side and carry a stub of the
+# difference in length: lane of each feed, and whether it gets the stub.
+FEEDS = {90: (0, False), 270: (1, False), 180: (0, True), 0: (1, True)}
+
+
+def feed(cell, phase, far, side):
+    """Feed from the far head of a mid node's section 2 series rsil to its capacitor's tap."""
+    sx, sy = PHASES[phase]
+    tx, ty = PHASES[(phase - 90) % 360]
+    lane, short = FEEDS[phase]
+    x0, y0 = sx * far, sy * side * SERIES2_Y
+    via(cell, x0, y0, "Metal1", "Metal4")
+    lane_route(cell, x0, y0, sy * side * LANES[lane], -tx * FEED, ty * CAP2_TAP)
+    hwire(cell, "Metal4", -tx * FEED, -tx * CAP2_X, ty * CAP2_TAP)
+    if short:
+        vwire(cell, "Metal4", x0, y0, y0 + sy * side * 2 * abs(far))
+
+
+def filter_input(cell, phase, far):
+    """Input riser over the first unit, and its run to the section 1 series rsil that it feeds."""
+    sx, sy = PHASES[phase]
+    x = sx * PATH[0][0] * PITCH
+    fx, _ = PHASES[(phase + 270) % 360]
+
+    # the two lower inputs cross to the far capacitors, so q_n takes the outer lane
+    lane = LANES[2] if sy > 0 or sx > 0 else LANES[3]
+    via(cell, x, sy * LOW, "Metal1", "Metal4")
+    lane_route(cell, x, sy * LOW, sy * lane, fx * far, sy * SERIES1_Y)
+    via(cell, fx * far, sy * SERIES1_Y, "Metal1", "Metal4")
+    return x, sy * lane
+
+
+def shields(cell):
+    """Grounded lines between the I and Q outputs, between their capacitors, and between feeds and inputs."""
+    for y in SHIELDS + tuple(-y for y in SHIELDS):
+        hwire(cell, "Metal3", -FEED, FEED, y)
+        for side in (-1, 1):
+            via(cell, side * TIE, y, "Metal1", "Metal3")
+    for side in (-1, 1):
+        via(cell, side * TIE, 0.0, "Metal1", "Metal5")
+        hwire(cell, "Metal3", side * TIE, side * (EDGE - 0.2), 0.0)
+        hwire(cell, "Metal5", side * TIE, side * on_grid(CAP2_X + CAP[2] / 2 + 0.6), 0.0, 0.4)
 
 
 def filter_cell(kit):
     """ppf2 drawn; returns the cell and a point on each net to label."""
     cell = gdstk.Cell("ppf2_drawn")
-    section(cell, kit, flip=False)
-    section(cell, kit, flip=True)
-    channel(cell)
-    for side, nets in SIDES.items():
-        outputs(cell, side, nets)
-        inputs(cell, side, nets)
-        column(cell, kit, side, nets)
+    units(cell, kit)
+    shields(cell)
+    pins = {"vss": ("Metal1", -TIE, 0.0)}
+    for phase, (sx, sy) in PHASES.items():
+        pen = Pen(cell, phase)
+        links(pen)
+        output(pen, kit)
+        far_1, far_2, side = mid_node(pen, kit)
+        feed(cell, phase, far_2, side)
+        inner, outer, y, metal = mid_track(pen)
+        pins[f"m{phase}"] = (metal, sx * (inner + outer) / 2, sy * y)
+        pins[f"o{phase}"] = ("Metal3", -sx * (EDGE - 0.3), sy * OUT_Y)
 
-    pins = {}
-    for side, nets in SIDES.items():
-        pins[nets["in_outer"]] = ("Metal2", side * abs(CHAINS[0][0]) * PITCH, BOTTOM + 0.5)
-        pins[nets["in_inner"]] = ("Metal2", side * abs(CHAINS[90][0]) * PITCH, BOTTOM + 0.5)
-        pins[nets["upper"]] = ("Metal3", side * (EDGE - 0.3), AXIS + 1.0)
-        pins[nets["lower"]] = ("Metal3", side * (EDGE - 0.3), AXIS - 1.0)
-    for phase, y in M_TRACK.items():
-        pins[f"m{phase}"] = ("Metal2", 0.0, y)
-    pins["vss"] = ("Metal1", -INNER_TAP, 0.0)
+    for phase, net in ((0, "i_p"), (90, "q_p"), (180, "i_n"), (270, "q_n")):
+        pins[net] = ("Metal4", *filter_input(cell, phase, far_1))
     return cell, pins
 
 
@@ -375,8 +413,8 @@ def core(kit):
         hwire(cell, "Metal3", out_x, out_x + side * EXIT, out_y)
         label(cell, lo, "Metal3", out_x + side * (EXIT - 0.1), out_y)
 
-    # supply and bias buses, vss tied to the filter's outer taps
-    top = AXIS + 2.0 + DRIVER["height"] + 2.0
+    # supply and bias buses clear of the filter, vss tied to its outer shield
+    top = max(AXIS + 2.0 + DRIVER["height"] + 2.0, TOP + 3.0)
     for index, net in enumerate(BUSES):
         x = outer + 1.5 + index
         y = top + index
@@ -384,9 +422,8 @@ def core(kit):
             vwire(cell, "Metal5", side * x, AXIS - 1.0 - DRIVER["height"], y, 0.5)
         hwire(cell, "Metal5", -x, x, y, 0.5)
         label(cell, net, "Metal5", -x, AXIS)
-    for side in (-1, 1):
-        vwire(cell, "Metal5", side * OUTER_TAP, TOP - 0.4, top, 0.5)
-        via(cell, side * OUTER_TAP, TOP - 0.4, "Metal1", "Metal5")
+    via(cell, 0.0, SHIELDS[1], "Metal3", "Metal5")
+    vwire(cell, "Metal5", 0.0, SHIELDS[1], top, 0.5)
 
     # filter nets at lo_core level; the Q inputs sit on the common mode
     names = {net: net for net in pins}
@@ -396,10 +433,12 @@ def core(kit):
             continue
         box(cell, layer, x - 0.1, y - 0.1, x + 0.1, y + 0.1)
         label(cell, names[net], layer, x, y)
-    q = abs(CHAINS[90][0]) * PITCH
-    hwire(cell, "Metal3", -q, q, BOTTOM + 0.5)
-    for x in (-q, q):
-        via(cell, x, BOTTOM + 0.5, "Metal2", "Metal3")
+    low = -TOP - 1.0
+    for net in ("q_p", "q_n"):
+        _, x, y = pins[net]
+        vwire(cell, "Metal4", x, y, low)
+        via(cell, x, low, "Metal3", "Metal4")
+    hwire(cell, "Metal3", pins["q_p"][1], pins["q_n"][1], low)
     return cell
 
 
