@@ -1,27 +1,36 @@
-iq_downmixer wake from power-down
+iq_downmixer wake, sleep and wake again
 .param f_lo=2.44e9 lo_emf=0.4 f_rf={f_lo+5e6} rf_amp=0.05
-.param t_en=2n
-.csparam t_en_c={t_en}
+.param t_wake=2n t_sleep=252n t_rewake=462n t_stop=612n
+.csparam t_wake_c={t_wake} t_sleep_c={t_sleep} t_rewake_c={t_rewake} f_lo_c={f_lo}
 .include ../ip/iq_downmixer.sp
 .include fixture.sp
 
 vdd vdd 0 {vdd}
 vref vref 0 {vdd}
-ven en_drive 0 pulse(0 {vdd} {t_en} 100p 100p 1 2)
 
-.save v(x1.lo0) v(x1.lo90) v(x1.lo180) v(x1.lo270)
-.tran 2p 252n
+* The sleep lasts 200 ns and 24 LO periods for the current reading, and
+* the second wake just long enough to be judged at ss_hot.
+ven en_drive 0 pwl(0 0 {t_wake} 0 {t_wake+100p} {vdd} {t_sleep} {vdd} {t_sleep+100p} 0
++ {t_rewake} 0 {t_rewake+100p} {vdd})
+
+.save v(x1.lo0) v(x1.lo90) v(x1.lo180) v(x1.lo270) i(vdd)
+.tran 2p {t_stop}
 
 .control
 set num_threads=1
 set wr_vecnames
 run
-* EN's source is halfway up its 100 ps edge here
-let t_start = 0*time + t_en_c + 50p
+
+* EN's source is halfway up or down its 100 ps edge at these times
+let t_wake = 0*time + t_wake_c + 50p
+let t_sleep = 0*time + t_sleep_c + 50p
+let t_rewake = 0*time + t_rewake_c + 50p
+let f_lo = 0*time + f_lo_c
 let lo0 = v(x1.lo0)
 let lo90 = v(x1.lo90)
 let lo180 = v(x1.lo180)
 let lo270 = v(x1.lo270)
-wrdata wake.dat lo0 lo90 lo180 lo270 t_start
+let idd = -i(vdd)
+wrdata wake.dat lo0 lo90 lo180 lo270 idd t_wake t_sleep t_rewake f_lo
 .endc
 .end

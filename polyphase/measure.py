@@ -22,6 +22,11 @@ SETTLE_TOLERANCE_DEG = 3.0
 SETTLE_SWING_SHARE = 0.9
 FINAL_PERIODS = 16
 
+# wake, sleep and wake again: EN times and the supply current in sleep
+WAKE_VECTORS = GATE_VECTORS + ("idd", "t_wake", "t_sleep", "t_rewake", "f_lo")
+SLEEP_READING = 200e-9
+SLEEP_PERIODS = 24
+
 # A record may start up to this share of an IF period late: ngspice places
 # its first saved point on the first time step at or after tstart.
 COHERENCE_TOLERANCE = 1e-4
@@ -360,6 +365,81 @@ def settling_time(record, vdd, start_time, tolerance_deg=SETTLE_TOLERANCE_DEG,
     return {"settle_ns": 1e9 * (settled - start_time), "final_phase_error_deg": final_error}
 
 
+def constant(record, name):
+    """The one value of a vector that the deck writes as a constant."""
+    values = np.unique(record[name])
+    if values.size != 1 or not np.isfinite(values[0]):
+        raise MeasureError(f"{name} is not one value")
+    return float(values[0])
+
+
+def window(record, start, stop):
+    """The samples of a record from start to stop, both included."""
+    inside = (record["time"] >= start) & (record["time"] <= stop)
+    return {name: values[inside] for name, values in record.items()}
+
+
+def all_high_time(record, vdd, start, stop):
+    """Time between start and stop with all four gates above mid-supply together."""
+    part = window(record, start, stop)
+    time = part["time"]
+    margin = np.min([part[name] for name in GATE_VECTORS], axis=0) - vdd / 2
+    total = 0.0
+    for index in range(1, time.size):
+        before, after = margin[index - 1], margin[index]
+        step = time[index] - time[index - 1]
+        if before > 0 and after > 0:
+            total += step
+        elif before > 0 or after > 0:
+            # one end high: the high share of a straight segment
+            high = max(before, after)
+            total += step * high / (high - min(before, after))
+    return total
+
+
+def average(time, values, start, stop):
+    """Mean of a piecewise-linear record from start to stop."""
+    if start < time[0] or stop > time[-1] or stop <= start:
+        raise MeasureError(f"the record from {1e9 * time[0]:.1f} to {1e9 * time[-1]:.1f} ns "
+                           f"does not hold {1e9 * start:.1f} to {1e9 * stop:.1f} ns")
+    inside = (time > start) & (time < stop)
+    points = np.concatenate(([start], time[inside], [stop]))
+    levels = np.interp(points, time, values)
+    return float(np.sum(np.diff(points) * (levels[1:] + levels[:-1]) / 2) / (stop - start))
+
+
+def wake_figures(record, vdd):
+    """Both wakes of a wake, sleep and wake again run, its all-high time and its sleep current.
+
+    The first wake runs from t_wake until EN falls at t_sleep, the second
+    from t_rewake to the end of the record. The supply current is averaged
+    over SLEEP_PERIODS LO periods from SLEEP_READING after EN falls.
+    """
+    time = record["time"]
+    t_wake, t_sleep, t_rewake = (constant(record, name)
+                                 for name in ("t_wake", "t_sleep", "t_rewake"))
+    frequency = constant(record, "f_lo")
+    reading = (t_sleep + SLEEP_READING, t_sleep + SLEEP_READING + SLEEP_PERIODS / frequency)
+    if not time[0] <= t_wake < t_sleep < reading[1] <= t_rewake < time[-1]:
+        raise MeasureError("EN times are out of order: wake, sleep with its current reading, "
+                           "wake again within the record")
+
+    first = settling_time(window(record, time[0], t_sleep), vdd, t_wake)
+    second = settling_time(window(record, t_sleep, time[-1]), vdd, t_rewake)
+    high_first = all_high_time(record, vdd, t_wake, t_sleep)
+    high_second = all_high_time(record, vdd, t_sleep, time[-1])
+    return {
+        "wake_ns": max(first["settle_ns"], second["settle_ns"]),
+        "wake_first_ns": first["settle_ns"],
+        "wake_second_ns": second["settle_ns"],
+        "all_high_ns": 1e9 * max(high_first, high_second),
+        "all_high_first_ns": 1e9 * high_first,
+        "all_high_second_ns": 1e9 * high_second,
+        "sleep_idd_ua": 1e6 * average(time, record["idd"], *reading),
+        "final_phase_error_deg": second["final_phase_error_deg"],
+    }
+
+
 def _mean_angle(radians):
     """Circular mean in degrees."""
     return math.degrees(math.atan2(np.mean(np.sin(radians)), np.mean(np.cos(radians))))
@@ -402,6 +482,9 @@ def main(argv=None):
             if arguments.bench == "phase":
                 record = read_wrdata(folder / PHASE_FILE, GATE_VECTORS)
                 figures = quadrature_error(record, vdd)
+            elif arguments.bench == "wake":
+                record = read_wrdata(folder / SETTLE_FILES["wake"], WAKE_VECTORS)
+                figures = wake_figures(record, vdd)
             else:
                 record = read_wrdata(folder / SETTLE_FILES[arguments.bench],
                                      GATE_VECTORS + ("t_start",))

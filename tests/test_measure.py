@@ -440,21 +440,194 @@ def test_settling_without_switching_fails():
         measure.settling_time(record, VDD, 5e-9)
 
 
-@pytest.mark.parametrize("bench", ["wake", "startup"])
-def test_settling_cli(tmp_path, bench):
+def test_settling_cli(tmp_path):
     record, error, swing = waking_gates(10e-9, 3e-9)
     record["t_start"] = np.full_like(record["time"], 5e-9)
-    write_wrdata(tmp_path / f"{bench}.dat", record, ["lo0", "lo90", "lo180", "lo270", "t_start"])
-    result = run_cli(bench, "--dir", str(tmp_path), "--vdd", str(VDD))
+    write_wrdata(tmp_path / "startup.dat", record, ["lo0", "lo90", "lo180", "lo270", "t_start"])
+    result = run_cli("startup", "--dir", str(tmp_path), "--vdd", str(VDD))
     assert result.returncode == 0, result.stderr
-    value = figures(result.stdout)[f"{bench}_ns"]
+    value = figures(result.stdout)["startup_ns"]
     assert value == pytest.approx(expected_settling(record, error, swing, 5e-9), abs=1e9 / F_LO)
 
 
 def test_settling_cli_without_start_fails(tmp_path):
     record, _, _ = waking_gates(10e-9, 3e-9)
-    write_wrdata(tmp_path / "wake.dat", record, ["lo0", "lo90", "lo180", "lo270"])
-    result = run_cli("wake", "--dir", str(tmp_path), "--vdd", str(VDD))
+    write_wrdata(tmp_path / "startup.dat", record, ["lo0", "lo90", "lo180", "lo270"])
+    result = run_cli("startup", "--dir", str(tmp_path), "--vdd", str(VDD))
     assert result.returncode != 0
     assert "t_start" in result.stderr
+    assert " = " not in result.stdout
+
+
+# wake, sleep and wake again
+
+GATE_VECTORS = ("lo0", "lo90", "lo180", "lo270")
+WAKE_NAMES = list(GATE_VECTORS) + ["idd", "t_wake", "t_sleep", "t_rewake", "f_lo"]
+T_WAKE = 2e-9
+T_SLEEP = 42e-9
+T_REWAKE = T_SLEEP + 212e-9
+IDD_AWAKE = 1e-3
+
+
+def gate_waves(time, t_on, tau, start_error_deg=20.0, final_error_deg=1.0):
+    """The four gates of one wake on a given time axis, as waking_gates draws them."""
+    period = 1 / F_LO
+    since = np.maximum(time - t_on, 0)
+    q_delay = (final_error_deg + (start_error_deg - final_error_deg)
+               * np.exp(-since / tau)) / 360 * period
+    waves = {}
+    for name, delay in (("lo0", 0.0), ("lo90", period / 4 + q_delay),
+                        ("lo180", period / 2), ("lo270", 3 * period / 4 + q_delay)):
+        waves[name] = np.where(time < t_on, 0.0, square(time, 0.1e-9 + delay))
+    return waves
+
+
+def two_wakes(tau_first=2e-9, tau_second=2e-9, delay_first=3e-9, delay_second=3e-9,
+              sleep_idd=(0.3e-6, 2e-15), span_after=40e-9, sleep_step=0.1e-9):
+    """A wake, a sleep with the gates low and a second wake, with EN times and supply current.
+
+    The gates start switching delay_first after the first EN rise and
+    delay_second after the second. In sleep the current is a ramp: its first
+    value at EN's fall and its slope in amperes a second.
+    """
+    awake = np.arange(0, T_SLEEP, 2e-12)
+    asleep = np.arange(T_SLEEP, T_REWAKE, sleep_step)
+    again = np.arange(T_REWAKE, T_REWAKE + span_after, 2e-12)
+    time = np.concatenate((awake, asleep, again))
+    first = gate_waves(time, T_WAKE + delay_first, tau_first)
+    second = gate_waves(time, T_REWAKE + delay_second, tau_second)
+    sleeping = (time >= T_SLEEP) & (time < T_REWAKE)
+    record = {"time": time}
+    for name in GATE_VECTORS:
+        record[name] = np.where(time < T_SLEEP, first[name],
+                                np.where(sleeping, 0.0, second[name]))
+    offset, slope = sleep_idd
+    record["idd"] = np.where(sleeping, offset + slope * (time - T_SLEEP), IDD_AWAKE)
+    for name, value in (("t_wake", T_WAKE), ("t_sleep", T_SLEEP), ("t_rewake", T_REWAKE),
+                        ("f_lo", F_LO)):
+        record[name] = np.full_like(time, value)
+    return record
+
+
+def one_wake_settling(tau, delay, t_start):
+    """The settling time that the single-wake measurement gives the same gates."""
+    time = np.arange(0, t_start + delay + 38e-9, 2e-12)
+    record = {"time": time, **gate_waves(time, t_start + delay, tau)}
+    return measure.settling_time(record, VDD, t_start)["settle_ns"]
+
+
+@pytest.mark.parametrize("tau_first, tau_second", [(1e-9, 4e-9), (4e-9, 1e-9)])
+def test_wake_is_the_worse_of_two(tau_first, tau_second):
+    result = measure.wake_figures(two_wakes(tau_first, tau_second), VDD)
+    first = one_wake_settling(tau_first, 3e-9, T_WAKE)
+    second = one_wake_settling(tau_second, 3e-9, 0.0)
+    assert result["wake_first_ns"] == pytest.approx(first, abs=1e9 / F_LO)
+    assert result["wake_second_ns"] == pytest.approx(second, abs=1e9 / F_LO)
+    assert result["wake_ns"] == max(result["wake_first_ns"], result["wake_second_ns"])
+    assert abs(result["wake_first_ns"] - result["wake_second_ns"]) > 3
+
+
+def test_wake_counts_from_each_en_rise():
+    # gates that start 10 ns after EN rises rather than 3 ns
+    early = measure.wake_figures(two_wakes(delay_second=3e-9), VDD)
+    late = measure.wake_figures(two_wakes(delay_second=10e-9), VDD)
+    assert late["wake_second_ns"] - early["wake_second_ns"] == pytest.approx(7, abs=1e9 / F_LO)
+    assert late["wake_first_ns"] == early["wake_first_ns"]
+
+
+def test_sleep_current_of_a_known_ramp():
+    # 0.3 uA rising 2 nA/ns: its mean over the reading is the value at the
+    # reading's middle, 200 ns plus 12 LO periods after EN falls
+    result = measure.wake_figures(two_wakes(sleep_idd=(0.3e-6, 2.0)), VDD)
+    middle = 200e-9 + 12 / F_LO
+    assert result["sleep_idd_ua"] == pytest.approx(0.3 + 2.0 * middle * 1e6, rel=1e-3)
+
+
+def test_quadrature_gates_are_never_all_high():
+    result = measure.wake_figures(two_wakes(), VDD)
+    assert result["all_high_ns"] == 0
+    assert result["all_high_first_ns"] == 0
+    assert result["all_high_second_ns"] == 0
+
+
+def high_together(record, start, length):
+    """Every gate held at vdd from start for length."""
+    hold = (record["time"] >= start) & (record["time"] < start + length)
+    for name in GATE_VECTORS:
+        record[name] = np.where(hold, VDD, record[name])
+    return record
+
+
+@pytest.mark.parametrize("first, second", [(1.5e-9, 4e-9), (4e-9, 1.5e-9)])
+def test_all_high_is_the_worse_wake(first, second):
+    record = high_together(two_wakes(), T_WAKE + 1e-9, first)
+    record = high_together(record, T_REWAKE + 1e-9, second)
+    result = measure.wake_figures(record, VDD)
+    assert result["all_high_first_ns"] == pytest.approx(1e9 * first, abs=0.01)
+    assert result["all_high_second_ns"] == pytest.approx(1e9 * second, abs=0.01)
+    assert result["all_high_ns"] == pytest.approx(1e9 * max(first, second), abs=0.01)
+
+
+def test_all_high_in_sleep_counts_with_the_second_wake():
+    record = high_together(two_wakes(), T_SLEEP + 50e-9, 2e-9)
+    assert measure.wake_figures(record, VDD)["all_high_second_ns"] == pytest.approx(2, abs=0.2)
+
+
+def test_all_high_share_of_a_straight_edge():
+    # one sample step from all low to all high and back: the time above
+    # mid-supply is half of each edge step
+    time = np.array([0.0, 1e-9, 2e-9, 3e-9])
+    record = {"time": time, **{name: np.array([0.0, VDD, VDD, 0.0]) for name in GATE_VECTORS}}
+    assert measure.all_high_time(record, VDD, 0.0, 3e-9) == pytest.approx(2e-9, rel=1e-9)
+
+
+def test_gates_switching_through_sleep_fail():
+    record = two_wakes(sleep_step=2e-12)
+    after = record["time"] >= T_SLEEP
+    for name, wave in gate_waves(record["time"], T_SLEEP, 1e-9).items():
+        record[name] = np.where(after, wave, record[name])
+    with pytest.raises(measure.MeasureError, match="before the start"):
+        measure.wake_figures(record, VDD)
+
+
+def test_second_wake_short_of_full_swing_fails():
+    record = two_wakes()
+    again = record["time"] >= T_REWAKE
+    record["lo270"] = np.where(again, 0.85 * record["lo270"], record["lo270"])
+    with pytest.raises(measure.MeasureError, match="full swing"):
+        measure.wake_figures(record, VDD)
+
+
+def test_wake_with_en_times_out_of_order_fails():
+    record = two_wakes()
+    record["t_rewake"] = np.full_like(record["time"], T_SLEEP + 100e-9)
+    with pytest.raises(measure.MeasureError, match="out of order"):
+        measure.wake_figures(record, VDD)
+
+
+def test_wake_cli(tmp_path):
+    record = two_wakes(1e-9, 4e-9, sleep_idd=(0.5e-6, 0.0))
+    write_wrdata(tmp_path / "wake.dat", record, WAKE_NAMES)
+    result = run_cli("wake", "--dir", str(tmp_path), "--vdd", str(VDD))
+    assert result.returncode == 0, result.stderr
+    printed = figures(result.stdout)
+    assert printed["wake_ns"] == pytest.approx(one_wake_settling(4e-9, 3e-9, 0.0),
+                                               abs=1e9 / F_LO)
+    assert printed["sleep_idd_ua"] == pytest.approx(0.5, rel=1e-3)
+    assert printed["all_high_ns"] == 0
+
+
+@pytest.mark.parametrize("spoil", ["missing_current", "en_not_constant", "no_file"])
+def test_bad_wake_input_fails(tmp_path, spoil):
+    record = two_wakes()
+    names = list(WAKE_NAMES)
+    if spoil == "missing_current":
+        names.remove("idd")
+    elif spoil == "en_not_constant":
+        record["t_sleep"] = record["t_sleep"] + record["time"]
+    if spoil != "no_file":
+        write_wrdata(tmp_path / "wake.dat", record, names)
+    result = run_cli("wake", "--dir", str(tmp_path), "--vdd", str(VDD))
+    assert result.returncode != 0
+    assert result.stderr.startswith("measure wake: ")
     assert " = " not in result.stdout
