@@ -4,7 +4,7 @@ PYTHON ?= .venv/bin/python
 KLAYOUT_PYTHON ?= $(PYTHON_EXE)
 CONFIG := signoff/iq_downmixer.toml
 
-.PHONY: all venv tables test irr-tt signoff crossings pending clean gds rules layout-plot
+.PHONY: all venv tables test irr-tt signoff crossings mismatch-split pending clean gds rules layout-plot
 
 all: tables test
 
@@ -55,6 +55,12 @@ rules:
 
 layout-plot: gds
 	$(KLAYOUT_PYTHON) layout/plot.py build/gds/lo_core.gds doc/plots/lo_core_layout.png
+
+# One-time attribution of the core's quadrature spread to its device groups:
+# 20 mismatch samples of the core bench at tt for each group alone, on copies
+# under build/; writes split.md and split.csv there. CI does not run it.
+mismatch-split: venv
+	PATH=$(CURDIR)/.venv/bin:$$PATH $(PYTHON) -m polyphase.split --out build/signoff/mismatch-split -j 4
 
 pending:
 	@cat signoff/pending
