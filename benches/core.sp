@@ -47,11 +47,13 @@ cwire270 lo270 0 15f
 set num_threads=1
 
 * settle 20 ns from the operating point, then measure over five LO periods
+* A 2 ps step moved phase_error_deg by 0.001 deg against 1 ps on the
+* extracted core at tt and took 45% less time.
 * One transient at the nominal level: core_phase_band reruns this deck at
 * every corner and LO frequency, and the LO range is held on the whole
 * circuit by the phase_range bench.
 let t_stop = 20e-9
-tran 1p $&t_stop 0 1p
+tran 2p $&t_stop 0 2p
 let period = 1/v(frequency)[0]
 let t_start = t_stop - 5*period
 let v_half = 0.5*v(vdd)[0]

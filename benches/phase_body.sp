@@ -19,7 +19,10 @@ let period = 1/flo
 let t_start = 72*period
 let t_stop = 80*period
 let t_step = period/256
-tran $&t_step $&t_stop $&t_start 2p
+* A 4 ps step moved phase_error_deg by 0.0006 deg and hd3_filter_dbc by
+* 0.003 dB against 2 ps on the extracted core at ss_hot, and took 139
+* CPU-s against 261.
+tran $&t_step $&t_stop $&t_start 4p
 
 let lo0 = v(x1.lo0)
 let lo90 = v(x1.lo90)
