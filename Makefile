@@ -1,6 +1,9 @@
 # Build, tests and sign-off of the iq_downmixer IP.
 
 PYTHON ?= .venv/bin/python
+# the Python that carries KLayout's module, for the kit's PCells and the rule script
+PYTHON_EXE ?= /opt/eda/bin/python3
+export PYTHON_EXE
 KLAYOUT_PYTHON ?= $(PYTHON_EXE)
 CONFIG := signoff/iq_downmixer.toml
 
@@ -21,11 +24,12 @@ tables: venv
 test: venv
 	$(PYTHON) -m pytest -q tests
 
-irr-tt: venv
+irr-tt: venv gds
 	PATH=$(CURDIR)/.venv/bin:$$PATH signoff sim $(CONFIG) irr --corner tt
 
-signoff: venv
+signoff: venv gds
 	PATH=$(CURDIR)/.venv/bin:$$PATH signoff run $(CONFIG)
+	PATH=$(CURDIR)/.venv/bin:$$PATH signoff run signoff/lo_core.toml
 
 # One-time runs of the block benches at the crossings that the sign-off
 # corners leave out; read each log and record the figures in doc/crossings.rst.
