@@ -17,10 +17,11 @@
 * 60 fF coupling: 0.75 of the phase reaches the PMOS gates, 0.9 the NMOS gates
 xcouple_n1 in ngate1 cap_cmim w=6.32u l=6.32u
 xcouple_p1 in pgate1 cap_cmim w=6.32u l=6.32u
-* 200 kohm on the PMOS gate, a 10 MHz corner
-* The PMOS gate's corner must sit well below the NMOS loops' crossing near
-* 100 MHz: at 26 MHz it took the stage 2 loop down to 64 deg of margin.
-xbias_p1 vbp pgate1 vss rhigh w=0.5u l=67.6u b=0
+* 100 kohm on the PMOS gate, a 17 MHz corner with the gate's 95 fF
+* The corner must sit well below the NMOS loops' crossing near 100 MHz
+* (76 to 82 deg of margin here, loop bench). With 200 kohm the PMOS gates,
+* kicked above vdd as the stages start, held a wake at ss_hot to 135 ns.
+xbias_p1 vbp pgate1 vss rhigh w=0.5u l=33.8u b=0
 * 100 kohm self-bias, loop crossing near 100 MHz
 xbias_n1 stage1 ngate1 vss rhigh w=0.5u l=33.8u b=0
 * current source and gain, 160 uA: 13 uA/um at L 0.2 on the vbp diode's gate voltage (tt table)
@@ -44,7 +45,7 @@ xmn1_2 stage1 ngate1 vss vss sg13_lv_nmos w=3u l=0.13u ng=2
 * gain stage 2
 xcouple_n2 stage1 ngate2 cap_cmim w=6.32u l=6.32u
 xcouple_p2 stage1 pgate2 cap_cmim w=6.32u l=6.32u
-xbias_p2 vbp pgate2 vss rhigh w=0.5u l=67.6u b=0
+xbias_p2 vbp pgate2 vss rhigh w=0.5u l=33.8u b=0
 xbias_n2 stage2 ngate2 vss rhigh w=0.5u l=33.8u b=0
 xmp2_1 stage2 pgate2 vdd vdd sg13_lv_pmos w=1u l=0.2u ng=2
 xmp2_2 stage2 pgate2 vdd vdd sg13_lv_pmos w=1u l=0.2u ng=2
@@ -65,7 +66,7 @@ xmn2_2 stage2 ngate2 vss vss sg13_lv_nmos w=3u l=0.13u ng=2
 * 1.5 times stage 2: it drives the first inverter
 xcouple_n3 stage2 ngate3 cap_cmim w=8.16u l=8.16u
 xcouple_p3 stage2 pgate3 cap_cmim w=8.16u l=8.16u
-xbias_p3 vbp pgate3 vss rhigh w=0.5u l=67.6u b=0
+xbias_p3 vbp pgate3 vss rhigh w=0.5u l=33.8u b=0
 xbias_n3 stage3 ngate3 vss rhigh w=0.5u l=33.8u b=0
 xmp3_1 stage3 pgate3 vdd vdd sg13_lv_pmos w=2u l=0.2u ng=2
 xmp3_2 stage3 pgate3 vdd vdd sg13_lv_pmos w=2u l=0.2u ng=2
@@ -91,11 +92,11 @@ xsleep2 stage2 pd vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
 xsleep3 stage3 pd vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
 
 * first inverter input held high in power-down
-* Pulling stage3 low kicks this node down through its coupling capacitor,
-* below the trip point of all four first inverters at once, and their
-* rhigh takes 10 ns to lift it: the four gates went high together for 9 ns
-* after EN fell (wake bench, ss_hot).
-xsleep_square square pdb vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1
+* As the stages shut down, stage3 falls and kicks this node down through
+* its coupling capacitor, below the trip point of all four first inverters
+* at once, and the four gates go high together until the pull-up lifts it:
+* 0.28 ns with this 4 um device (wake bench, ss_hot, schematic).
+xsleep_square square pdb vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2
 
 * trip-point replica for the first inverter
 * The first inverter is biased from a replica and not through its own rhigh
@@ -109,10 +110,14 @@ xfooter footer pdb vss vss sg13_lv_nmos w=4u l=0.13u ng=2
 xpullup trip pdb vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
 
 * first inverter, AC-coupled and biased at its trip point
-* 200 fF coupling, eight times the inverter's input
+* 150 fF coupling, six times the inverter's input
+* Its 100 kohm time constant sets how fast the input comes back to the
+* trip point after the wake's start-up kicks: 200 fF added 12 ns to a wake
+* at ss_hot, and with 100 fF the extracted gates fell short of 90% of the
+* supply at ss_hot and 2.48 GHz.
 * The NMOS at L 0.16 and 1.2 um2 halves the spread that its threshold
 * gives the first inverter's falling edge.
-xcouple_trip stage3 square cap_cmim w=11.55u l=11.55u
+xcouple_trip stage3 square cap_cmim w=10u l=10u
 xbias_trip trip square vss rhigh w=0.5u l=33.8u b=0
 xinv1_p_1 inverted1 square vdd vdd sg13_lv_pmos w=1u l=0.13u ng=2
 xinv1_p_2 inverted1 square vdd vdd sg13_lv_pmos w=1u l=0.13u ng=2

@@ -91,7 +91,7 @@ MOS = {
     "sleep1": ("nmos", "stage1", "pd", "vss", 0.5, 0.13, 1),
     "sleep2": ("nmos", "stage2", "pd", "vss", 0.5, 0.13, 1),
     "sleep3": ("nmos", "stage3", "pd", "vss", 0.5, 0.13, 1),
-    "sleep_square": ("pmos", "square", "pdb", "vdd", 0.5, 0.13, 1),
+    "sleep_square": ("pmos", "square", "pdb", "vdd", 4.0, 0.13, 2),
     "trip_p": ("pmos", "trip", "trip", "vdd", 1.0, 0.13, 1),
     "trip_n": ("nmos", "trip", "trip", "footer", 0.625, 0.16, 1),
     "footer": ("nmos", "footer", "pdb", "vss", 4.0, 0.13, 2),
@@ -110,14 +110,14 @@ CAPS = {
     "couple_p2": ("stage1", "pgate2", 6.32),
     "couple_n3": ("stage2", "ngate3", 8.16),
     "couple_p3": ("stage2", "pgate3", 8.16),
-    "couple_trip": ("stage3", "square", 11.55),
+    "couple_trip": ("stage3", "square", 10.0),
 }
 RESISTORS = {
-    "bias_p1": ("vbp", "pgate1", 67.6),
+    "bias_p1": ("vbp", "pgate1", 33.8),
     "bias_n1": ("stage1", "ngate1", 33.8),
-    "bias_p2": ("vbp", "pgate2", 67.6),
+    "bias_p2": ("vbp", "pgate2", 33.8),
     "bias_n2": ("stage2", "ngate2", 33.8),
-    "bias_p3": ("vbp", "pgate3", 67.6),
+    "bias_p3": ("vbp", "pgate3", 33.8),
     "bias_n3": ("stage3", "ngate3", 33.8),
     "bias_trip": ("trip", "square", 33.8),
 }
@@ -708,7 +708,11 @@ def trip_column(cell, kit):
     pd_p = mos(cell, kit, "pd_p", x1 + 13.05, dummies=False)
     footer = mos(cell, kit, "footer", x1 + 14.55, dummies=False)
     pullup = mos(cell, kit, "pullup", x1 + 14.55, first="drain", dummies=False)
-    hold = mos(cell, kit, "sleep_square", x0 + 0.8, first="drain", dummies=False)
+    hold = mos(cell, kit, "sleep_square", x0 + 0.5, first="drain", dummies=False)
+    # one implant across the gap to the first inverter's dummy (pSD.b)
+    hold_right = x0 + 0.5 + pitch(0.13) * 2 + 0.3
+    dummy_left = x1 + 1.82 - ACTIVE_GAP - pitch(0.13) - 0.3
+    box(cell, "pSD", hold_right - 0.1, TOPS["pmos"] - 0.8, dummy_left + 0.1, TOPS["pmos"] + 0.3)
     trip_x = trip_n["drains"][0]
     square_end, trip_end = resistor(cell, kit, "bias_trip", trip_x - RES_PITCH)
 
