@@ -10,7 +10,9 @@ vref vref 0 pwl(0 0 {t_ramp} {vdd})
 ven en_drive vdd 0
 
 .save v(x1.lo0) v(x1.lo90) v(x1.lo180) v(x1.lo270)
-.tran 2p 352n
+* A 10 ps step limit moved startup_ns by 0.4 ns against 2 ps at ss_hot on
+* the schematic.
+.tran 10p 352n
 
 .control
 set num_threads=1
