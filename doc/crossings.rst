@@ -128,7 +128,7 @@ ss_cold_high_rc against the half it was sized for, as it does at ss_cold
 (0.56; ``signoff sim signoff/iq_downmixer.toml buffer --corner ss_cold``,
 schematic, commit 9a15f8b). The coupling loss of the mixer reaches 0.34 dB at ff_cold against its
 0.3 dB share; its gain there is -3.50 dB against the -6 dB row. The slowest
-driver edge, 40.0 ps at ss_hot_low_rc, sits on its 40 ps target. Case R2 of
+driver edge, 40.0 ps at ss_hot_low_rc, sits on its 40 ps target. Case A2 of
 the design review predicted a higher third harmonic with high passives at
 ss_cold; the run shows the opposite, -52.4 dBc against -50.8 dBc at the locked
 ss_cold corner (the same buffer run at ss_cold), because the higher filter impedance draws less signal current

@@ -3,7 +3,7 @@ Design review
 
 The plan was reviewed before any circuit was drawn, by reviewers who worked
 concrete cases through it by hand. A second reading of the plan and the
-specification added three more cases (R1 to R3 below), each of which was then
+specification added three more cases (A1 to A3 below), each of which was then
 run on the shortest bench that shows it. Every case is kept here with the run
 or test that covers it. Figures named here come from schematic runs of
 ``signoff sim`` or ``signoff run`` on ``signoff/iq_downmixer.toml``; none is
@@ -95,7 +95,7 @@ from an extracted layout yet.
      - Every bench records its simulated length, step and CPU time at ss_hot.
        The start-up bench ramps the supply in 50 ns and runs 352 ns.
      - benches/README.md, from one timing run of each bench at ss_hot.
-   * - R1
+   * - A1
      - ss_hot: capacitance spread along each rsil lags its transfer admittance
        by wRCp/6, which breaks the filter's exact quadrature by 1.5 to 1.7 deg
        (-0.8 deg at ss_cold). A resistor model with the capacitance at its
@@ -105,7 +105,7 @@ from an extracted layout yet.
        series with each capacitor (33 and 63 ohm) lags that branch by the same
        amount, which leaves under 0.1 deg at every corner.
      - Row ``ppf2_quadrature`` (ppf2 bench, every corner).
-   * - R2
+   * - A2
      - The locked corners leave out fast and hot at low supply, and passives
        against transistors (slow and cold with high passives, slow and hot
        with low passives, fast and hot with high passives).
@@ -115,7 +115,7 @@ from an extracted layout yet.
      - One-time runs of every block bench and the phase bench at six
        crossings. Every row they feed was met there.
      - ``make crossings``, recorded in doc/crossings.rst.
-   * - R3
+   * - A3
      - The LO input range of 0.3 to 0.6 V EMF is never simulated: at 0.3 V a
        driver gets about 37 mV, and at 0.6 V the buffer's HD3 rises by 7 dB or
        more.
@@ -133,3 +133,93 @@ large output PMOS devices at ff_hot was estimated at 0.7 to 1.7 uA; the
 The first stage's bias-current mismatch was estimated at 2 to 3 deg 3-sigma;
 the 20 mismatch samples of the signoff run give a sigma of 2.1 deg in the
 whole chain's quadrature error, which is the open phase_band_mismatch row.
+
+Second review: the matched, drawn core
+--------------------------------------
+
+A second reviewer read the specification, the plan for the driver redesign,
+the drawn core and the model, and the project as it had landed, and worked six
+cases through them. Cases R1 and R4 concern the model and come with it. The
+other four, and the mechanism that sets the drivers' spread, are kept here
+with the run or test that covers each.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 10 30 22
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - R2
+     - Once lo_core has its layout key, every bench simulates Magic's flat
+       extraction. A circuit fault written in ip/ppf2.sp leaves the GDS and
+       so the simulated netlist unchanged, and nothing fails. A layout fault
+       run cannot probe the filter outputs unless they are labelled in the
+       top cell.
+     - blocks the circuit faults
+     - The circuit fault sits in bias_enable, which stays schematic, and
+       needs no build. The layout fault changes layout/lo_core.py and is
+       rebuilt with ``make gds``. Every port and the four filter outputs
+       o0 to o270 are labelled on metal in the top cell. The model's reader
+       of the extracted netlist comes with the model.
+     - The [[fault]] entries of signoff/iq_downmixer.toml (power_down_current)
+       and signoff/lo_core.toml (lvs), run by CI. On a copy of commit
+       0657c08 with the layout fault applied, ``signoff run
+       signoff/lo_core.toml --only lvs`` failed with 99 nets in the layout
+       against 87 in the schematic.
+   * - R3
+     - CI after both issues: 146 CPU-minutes of schematic runs, plus
+       core_phase_band at 12 points, the model's runs, the faults, DRC, LVS
+       and extraction, come to about 208 CPU-minutes before the extracted
+       core slows the whole-circuit runs.
+     - costs the CI budget
+     - The core bench runs one transient at the nominal level with a 2 ps
+       step. The faults aim at short benches (pdown) and at LVS. ``klu`` is in
+       both configurations' options, since the extracted filter's mesh of
+       coupling capacitors makes the default solver fill in.
+     - benches/README.md. Not met: the extracted core holds 836 MOS
+       instances, one per finger (doc/mismatch.rst), and one extracted phase
+       run at ss_hot took 235 CPU-seconds against 89 on the schematic of the
+       same driver (``signoff sim signoff/iq_downmixer.toml phase --corner
+       ss_hot --at f_lo=2.44e9``, working tree at commit 0657c08, with and
+       without ``--schematic``). signoff/pending lists the run time.
+   * - R5
+     - ss_cold, 2.48 GHz: raising the driver input from 57 to 70 mV through
+       the buffer costs 1.8 dB more drive, while filter_hd3 has 0.4 dB of
+       margin there and the third harmonic grows 2 to 3.5 dB per dB.
+     - fails a met row if taken
+     - The buffer's drive was left as it was. The drivers were made less
+       sensitive to their input level instead (doc/mismatch.rst).
+     - Row filter_hd3 and the driver input figures of the phase bench, at
+       every corner in CI.
+   * - R6
+     - ss_hot, EN high 250 ns and low 300 ns, three times: the second and
+       third wakes drove all four mixer gates high together for 6.7 ns, while
+       the first wake from the operating point did not. After EN fell the
+       supply current took about 300 ns to reach 0.35 uA.
+     - a wake that depends on history
+     - Every driver node has a level in power-down: each gain stage output
+       is pulled low, which takes its NMOS gate with it through the rhigh,
+       the first inverter's input is pulled high by a 4 um PMOS, the trip
+       line is lifted to vdd and the PMOS gates follow vbp to vdd.
+       Smaller time constants on the PMOS gates and the first inverter's
+       input keep the wake fast (doc/failures/lo-driver-wake.md).
+     - The wake bench wakes, sleeps 210 ns and wakes again at every corner.
+       Rows wake_all_high (all four gates high together, 0 ns) and
+       sleep_current (200 ns after EN falls, at most 2 uA), and wake_time on
+       the worse wake, all in CI. The stages' shut-down still kicks the
+       first inverters' inputs below their trip point at once, for 0.28 ns
+       at ss_hot on the schematic, so wake_all_high is open
+       (signoff/pending).
+   * - M1
+     - tt, 20 mismatch samples of the first driver: sigma 2.8 deg on the
+       core bench, because the kit draws dL and dW once per instance, the
+       gain stages' output conductance at L = 0.13 um follows dL, and the
+       limiting stages turn the resulting gain spread into delay.
+     - blocks phase_band_mismatch
+     - Current sources at L = 0.2 um, devices as repeated units, a stronger
+       first inverter (doc/mismatch.rst, attempt 1).
+     - ``make mismatch-split``; row phase_band_mismatch, which is still open
+       (signoff/pending).

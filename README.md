@@ -73,19 +73,22 @@ configuration, the model, the datasheet and the planted faults.
 ## Getting started
 
 The project needs ngspice 45, the IHP SG13G2 kit under `$PDK_ROOT/ihp-sg13g2`
-(0.3.0 with the ngspice models and OSDI files), Python 3.11 with venv, GNU make,
-and `signoff`, the sign-off tool that judges every figure below. Only a run
-that ends in `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that every
+(0.3.0 with the ngspice models, OSDI files and KLayout PCells), a Python with
+KLayout's `klayout` module for the kit's PCells and the rule script (named by
+`PYTHON_EXE`, /opt/eda/bin/python3 by default), Python 3.11 with venv, GNU
+make, and `signoff`, the sign-off tool that judges every figure below. Only a
+run that ends in `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that every
 failing item stands in signoff/pending.
 
 Each of these commands sets up the Python environment (.venv, from
 requirements.txt) on a fresh machine and then does its job:
 
-    make irr-tt     # image rejection and gain of the whole circuit at tt, 2.40 to 2.48 GHz
-    make test       # tests of the measurement code
+    make irr-tt     # draws lo_core, then image rejection and gain of the whole circuit at tt, 2.40 to 2.48 GHz
+    make test       # tests of the measurement, the mismatch split and the rule script
 
-CI (`.ci/run`) installs what is missing, builds the sizing tables, runs
-`make test`, runs `signoff run signoff/iq_downmixer.toml` whole, and prints
+CI (`.ci/run`) installs what is missing, builds the sizing tables and the
+GDS of lo_core, runs `make test`, runs `signoff run` whole on
+signoff/iq_downmixer.toml and signoff/lo_core.toml, and prints
 signoff/pending.
 
 ## Layout of the project
@@ -94,10 +97,11 @@ signoff/pending.
 |---|---|
 | ip/ | one hand-written subcircuit a cell: lo_buffer, ppf2, lo_driver, lo_core, iq_mixer, bias_enable, and the top level iq_downmixer |
 | benches/ | ngspice decks, one a bench; benches/README.md gives their length, step and CPU time |
-| polyphase/ | Python: the sizing tables (`make tables`), the measurement of image rejection, phase and settling |
-| signoff/ | the sign-off configuration, the copy of the locked limits and the pending list |
-| tests/ | tests of the measurement |
-| doc/ | the design review, the crossing runs and notes on each design failure |
+| polyphase/ | Python: the sizing tables (`make tables`), the measurement of image rejection, phase and settling, and the mismatch split (`make mismatch-split`) |
+| layout/ | the gdstk script of lo_core (`make gds`), the project's latch-up and wide-metal rule script (`make rules`) and the layout picture (`make layout-plot`) |
+| signoff/ | the sign-off configurations, the copies of the locked limits and the pending list |
+| tests/ | tests of the measurement and the rule script, and the planted faults in tests/faults/ |
+| doc/ | the design review, the mismatch record, the crossing runs, notes on each design failure, and the plots |
 
 ## Sizing tables
 

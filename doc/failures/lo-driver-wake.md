@@ -1,0 +1,56 @@
+# lo_driver: slow wake and a common kick into power-down
+
+## Seen
+
+The driver of the first matching attempt (doc/mismatch.rst, attempt 1) woke
+slower than the driver before it. On the wake bench at ss_hot the first wake
+took 135.4 ns on the schematic (`signoff sim signoff/iq_downmixer.toml wake
+--corner ss_hot --schematic`, commit 6719a0f), against 102.7 ns before the
+change, and 225.6 ns with the extracted core (a copy of the deck that the
+same command wrote without `--schematic`, run at a 4 ps step), which breaks
+the specification's 200 ns. In the same schematic run all four gates were
+high together for 2.4 ns, from 0.5 ns after EN fell.
+
+Inner nodes of the 0 deg driver, saved in copies of those decks, showed the
+two mechanisms.
+
+## Cause
+
+When the stages start, each stage output swings by most of the supply
+before its self-bias settles, and the 60 fF coupling capacitors carry the
+swing onto the next stage's PMOS gate, which reached 1.47 V. The PMOS gate
+then comes back to vbp through its 200 kohm rhigh, now with about 95 fF of
+coupling and gate capacitance on it, since the attempt made the PMOS 4.6
+times larger in gate area. The first inverter's input chases stage 3's rising
+bias through the 200 fF coupling capacitor and 100 kohm, a 23 ns time
+constant, and the inverter does not switch until that input comes within the
+stage 3 swing of the trip point. On the extracted core the stage swings are a
+third smaller, so the input must come closer, and the wake waits longer.
+
+Going into power-down, the stage 1 pull-down makes stage 2 rise and stage 3
+fall through the stages' own gain. Stage 3 kicks the first inverter's input
+of every driver below its trip point at once, and the 0.5 um pull-up of that
+input needed 1.3 ns to lift it back.
+
+## Fix
+
+The PMOS gate resistors went from 200 to 100 kohm (a 17 MHz corner; the loop
+bench reads 76 to 82 deg of margin at the four corners), the first
+inverter's coupling capacitor from 200 to 150 fF, and the pull-up of its
+input from 0.5 um to 4 um. On the schematic at ss_hot, in copies of the wake
+deck at a 10 ps step, the first wake took 113 ns with a 100 fF capacitor
+alone, 75 ns with 100 fF and the smaller resistors, 101 ns with 200 fF and
+the smaller resistors, and 88.5 ns as built. A 100 fF capacitor was not kept,
+because on the extracted core at ss_hot and 2.48 GHz the gates then reached
+only 0.965 V of the supply's 1.08 V, short of the core bench's 90% edge
+points (`signoff run signoff/lo_core.toml`, working tree); with 150 fF they
+reach 1.111 V there (`signoff sim signoff/lo_core.toml core --corner ss_hot
+--at f_lo=2.48e9` on a copy of the working tree).
+
+Going into power-down the four gates were high together for 1.3 ns with the
+0.5 um pull-up, 0.37 ns with 2 um and none with 4 um when the capacitor was
+100 fF (the last in a run that stopped 10 ns after EN fell). With 150 fF and 4 um they still are, for 0.28 ns, so the row
+wake_all_high stands open in signoff/pending. A pull-up that acts before the
+stages shut down, or a shut-down that starts from the last stage, would
+remove the kick; neither is built. The layout script draws the new values,
+and DRC and LVS pass.
