@@ -21,43 +21,78 @@ remove the amplitude error that remains.
 
 ## Results
 
-All figures are from `signoff run signoff/iq_downmixer.toml` at commit 9685062,
-on the schematic with estimated wire loads and junction areas (no layout is
-extracted yet), over 2.40, 2.44 and 2.48 GHz where the row names the band. The
-worst value at each corner is given. The ppf2_quadrature row was read from
-`signoff sim signoff/iq_downmixer.toml ppf2` at each corner, because that run
-stopped on a missing reason in the row. Rows of the specification come first,
-then the project's own rows.
+### The drawn core
+
+`signoff run signoff/lo_core.toml` at commit 785abb2 (run from the working
+tree of commit b142311, which differs only in documents) signs the drawn core
+off: zero DRC errors in the kit's KLayout deck, an LVS match of 440 devices
+and 11 ports in netgen, 1241 fF of extracted wiring, and the planted layout
+fault caught by LVS. Its extracted netlist gives core_phase_band, the
+quadrature error at the gates of the core alone, at every corner:
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_hot | Status |
 |---|---|---|---|---|---|---|
-| irr_typical, image rejection | at least 30 dB, tt | 35.8 | | | | met |
-| irr_band, image rejection | at least 25 dB | 35.8 | 37.3 | 34.9 | 35.2 | met |
-| gain_band, conversion gain from the RF pins | at least -6 dB | -3.34 | -3.33 | -2.99 | -3.91 | met |
-| phase_band, quadrature error at the gates | within 3 deg | -1.29 | +1.27 | +1.60 | -1.27 | met on the schematic; the extracted core is pending |
-| phase_band_mismatch, mean and 3 sigma of 20 samples | within 3 deg, tt | -6.96 to +5.71 | | | | pending |
-| wake_time | at most 200 ns | 68.6 | 76.8 | 102.7 | 35.4 | met |
-| power_down_current, LO driven | at most 2 uA | 0.021 | 0.001 | 0.024 | 1.35 | met |
-| active_power, 2.44 GHz | at most 13 mW, tt | 11.3 | | | | met |
-| driver_loop_stability, phase margin | at least 60 deg | 82.7 | 82.8 | 84.8 | 81.5 | met |
-| startup, from a 50 ns supply ramp | at most 1000 ns | 52.9 | 70.2 | 78.9 | 41.8 | met |
-| model_agreement | within 2 dB | | | | | pending, the model is not built |
-| model_irr_yield (stretch) | at least 35 dB | | | | | not measured, the model is not built |
-| phase_band_stretch (stretch) | within 1.5 deg | -1.29 | +1.27 | +1.60 | -1.27 | missed at ss_hot |
-| phase_band_mismatch_stretch (stretch) | within 1.5 deg, tt | -6.96 to +5.71 | | | | missed |
-| filter_hd3, third harmonic at the filter input | at most -50 dBc | -58.1 | -50.4 | -51.0 | -59.4 | met |
-| gate_swing, smallest gate swing over vdd | at least 0.9 | 1.09 | 1.17 | 1.11 | 1.06 | met |
-| phase_lo_range, quadrature error at 0.3 and 0.6 V LO EMF | within 3 deg | -1.63 | +1.64 | +1.87 | -1.48 | met |
-| gate_swing_lo_range, at 0.3 and 0.6 V LO EMF | at least 0.9 | 1.09 | 1.16 | 1.10 | 1.06 | met |
-| ppf2_quadrature, the filter alone | within 0.3 deg | +0.009 | -0.084 | -0.061 | -0.007 | met |
+| core_phase_band, extracted core, worst of 2.40 to 2.48 GHz | within 3 deg | -1.82 | +1.62 | +1.62 | -1.41 | met |
+| tie_distance (own rule, layout/rules.py) | at most 20 um | 2.9 | | | | met |
+| wide_metal_spacing (own rule, layout/rules.py) | at most 0 pairs | 0 | | | | met |
 
-The gate swing exceeds vdd because the gates ring a little below ground and
-above the supply. Power-down current at ff_hot is mostly the leakage of the
-drivers' output devices. The row phase_band_mismatch is the main open figure:
-its 20 samples at tt have a sigma of 2.1 deg, because the drivers turn gain
-and offset mismatch into delay (doc/failures/lo_driver.md). signoff/pending lists
-it with the parts that are not built yet: the drawn lo_core and its analog
-configuration, the model, the datasheet and the planted faults.
+The same bench on the schematic of the first matching attempt read -1.45 to
++1.28 deg (doc/mismatch.rst); the drawn drivers' wiring capacitance to the
+rails accounts for most of the difference (doc/failures/lo-driver-layout-coupling.md).
+
+![lo_core layout](doc/plots/lo_core_layout.png)
+
+The core is 30888 um2: the interleaved filter in the middle, and the four
+drivers, one drawn cell placed about both axes, with grounded shields along
+the axis between the I and Q drivers (`make layout-plot` draws the picture
+from build/gds/lo_core.gds).
+
+### The whole circuit
+
+The figures below come from the CI run of commit 785abb2 on a clean clone
+(`.ci/run`, which runs `signoff run signoff/iq_downmixer.toml` whole), read
+from that run's folders at 18:27 UTC, on the extracted core with lo_buffer,
+iq_mixer and bias_enable on their schematics. The ppf2 row runs on the
+filter's schematic alone and the loop row on four schematic drivers. Each
+figure is the worst over 2.40, 2.44 and 2.48 GHz at its corner. "not run"
+marks a point that this CI run had not reached when it was read: the whole
+run takes far longer than its budget on the extracted core (signoff/pending,
+benches/README.md), and its verdict is not quoted here.
+
+| Row | Limit | tt | ss_cold | ss_hot | ff_hot |
+|---|---|---|---|---|---|
+| irr_typical, image rejection | at least 30 dB, tt | 32.9 |  |  |  |
+| irr_band, image rejection | at least 25 dB | 32.9 | 34.0 | 35.1 | not run |
+| gain_band, conversion gain from the RF pins | at least -6 dB | -3.16 | -2.56 | -1.95 | not run |
+| phase_band, quadrature error at the gates | within 3 deg | -1.76 | +1.70 | +1.85 | -1.39 |
+| wake_time, the worse of two wakes | at most 200 ns | not run | not run | not run | not run |
+| power_down_current, LO driven | at most 2 uA | not run | not run | not run | not run |
+| active_power, 2.44 GHz | at most 13 mW, tt | not run |  |  |  |
+| driver_loop_stability, phase margin | at least 60 deg | not run | not run | not run | not run |
+| startup, from a 50 ns supply ramp | at most 1000 ns | not run | not run | not run | not run |
+| phase_band_stretch (stretch) | within 1.5 deg | -1.76 | +1.70 | +1.85 | -1.39 |
+| filter_hd3, third harmonic at the filter input | at most -50 dBc | -57.7 | -50.5 | -51.2 | -59.5 |
+| gate_swing, smallest gate swing over vdd | at least 0.9 | 1.07 | 1.14 | 1.06 | 1.04 |
+| phase_lo_range, at 0.3 and 0.6 V LO EMF | within 3 deg | not run | not run | not run | not run |
+| gate_swing_lo_range, at 0.3 and 0.6 V LO EMF | at least 0.9 | not run | not run | not run | not run |
+| ppf2_quadrature, the filter alone (schematic) | within 0.3 deg | not run | not run | not run | not run |
+| wake_all_high, all four gates high together | at most 0 ns | not run | not run | not run | not run |
+| sleep_current, 200 ns after EN falls | at most 2 uA | not run | not run | not run | not run |
+
+phase_band_mismatch, the quadrature error of 20 fixed-seed mismatch samples
+at tt against mean +/- 3 sigma within 3 deg, from the same run (samples that
+had finished when it was read):
+
+| LO | Samples | Mean (deg) | Sigma (deg) | Mean +/- 3 sigma (deg) | Mean + 3.78 sigma (deg) |
+|---|---|---|---|---|---|
+| 2.40 GHz | 14 | -1.61 | 0.61 | -3.43 to +0.21 | 3.90 |
+
+The row is not met and stands in signoff/pending after three recorded
+attempts (doc/mismatch.rst). wake_all_high is not met either: going into
+power-down the four gates are high together for 0.28 ns at ss_hot on the
+schematic (doc/failures/lo-driver-wake.md). model_agreement and
+model_irr_yield wait for the model. The gate swing exceeds vdd because the
+gates ring a little below ground and above the supply.
 
 ## Ports
 
