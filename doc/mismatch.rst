@@ -320,3 +320,38 @@ The row on the extracted core
 
 The row runs in ``signoff run signoff/iq_downmixer.toml`` on the extracted
 core of the drawn design, 20 samples at tt at each of the three frequencies.
+The CI run of commit 785abb2 on a clean clone gave, read from its run folders
+at 19:18 UTC (samples that had finished by then):
+
+.. list-table::
+   :header-rows: 1
+
+   * - LO
+     - Samples
+     - Mean (deg)
+     - Sigma (deg)
+     - Mean +/- 3 sigma (deg)
+     - Mean + 3.78 sigma (deg)
+   * - 2.40 GHz
+     - 20
+     - -1.66
+     - 0.56
+     - -3.34 to +0.02
+     - 3.78
+   * - 2.44 GHz
+     - 20
+     - -1.67
+     - 0.57
+     - -3.38 to +0.04
+     - 3.82
+   * - 2.48 GHz
+     - 20
+     - -1.67
+     - 0.58
+     - -3.41 to +0.06
+     - 3.86
+
+The sigma on the extracted core is smaller than on the schematic core bench
+(0.74 deg), because the extraction gives each finger its own length and
+width draw, while the mean is larger, because the drawn wiring lowers the
+driver inputs. The row stays open with these figures in signoff/pending.
