@@ -321,7 +321,7 @@ The row on the extracted core
 The row runs in ``signoff run signoff/iq_downmixer.toml`` on the extracted
 core of the drawn design, 20 samples at tt at each of the three frequencies.
 The CI run of commit 785abb2 on a clean clone gave, read from its run folders
-at 19:18 UTC (samples that had finished by then):
+at 19:25 UTC (samples that had finished by then):
 
 .. list-table::
    :header-rows: 1

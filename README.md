@@ -51,7 +51,7 @@ from build/gds/lo_core.gds).
 
 The figures below come from the CI run of commit 785abb2 on a clean clone
 (`.ci/run`, which runs `signoff run signoff/iq_downmixer.toml` whole), read
-from that run's folders at 19:18 UTC, on the extracted core with lo_buffer,
+from that run's folders at 19:25 UTC, on the extracted core with lo_buffer,
 iq_mixer and bias_enable on their schematics. The ppf2 row runs on the
 filter's schematic alone and the loop row on four schematic drivers. Each
 figure is the worst over 2.40, 2.44 and 2.48 GHz at its corner. "not run"
@@ -65,19 +65,19 @@ benches/README.md), and its verdict is not quoted here.
 | irr_band, image rejection | at least 25 dB | 32.9 | 34.0 | 30.6 | 34.4 |
 | gain_band, conversion gain from the RF pins | at least -6 dB | -3.16 | -2.56 | -1.95 | -3.45 |
 | phase_band, quadrature error at the gates | within 3 deg | -1.76 | +1.70 | +1.85 | -1.39 |
-| wake_time, the worse of two wakes | at most 200 ns | 90.7 | 123.4 | not run | not run |
+| wake_time, the worse of two wakes | at most 200 ns | 90.7 | 123.4 | not run | 56.9 |
 | power_down_current, LO driven | at most 2 uA | 0.024 | 0.001 | 0.030 | 1.481 |
 | active_power, 2.44 GHz | at most 13 mW, tt | 12.99 |  |  |  |
 | driver_loop_stability, phase margin | at least 60 deg | 78.9 | 81.3 | 82.2 | 76.5 |
-| startup, from a 50 ns supply ramp | at most 1000 ns | 62.0 | 108.8 | 170.7 | not run |
+| startup, from a 50 ns supply ramp | at most 1000 ns | 62.0 | 108.8 | 170.7 | 54.2 |
 | phase_band_stretch (stretch) | within 1.5 deg | -1.76 | +1.70 | +1.85 | -1.39 |
 | filter_hd3, third harmonic at the filter input | at most -50 dBc | -57.7 | -50.5 | -51.2 | -59.5 |
 | gate_swing, smallest gate swing over vdd | at least 0.9 | 1.07 | 1.14 | 1.06 | 1.04 |
 | phase_lo_range, at 0.3 and 0.6 V LO EMF | within 3 deg | -2.05 | +0.97 | +1.95 | -1.66 |
 | gate_swing_lo_range, at 0.3 and 0.6 V LO EMF | at least 0.9 | 1.07 | 0.19 | 0.04 | 1.04 |
 | ppf2_quadrature, the filter alone (schematic) | within 0.3 deg | +0.037 | +0.012 | -0.159 | +0.049 |
-| wake_all_high, all four gates high together | at most 0 ns | 0.23 | 0.63 | not run | not run |
-| sleep_current, 200 ns after EN falls | at most 2 uA | 0.026 | 0.003 | not run | not run |
+| wake_all_high, all four gates high together | at most 0 ns | 0.23 | 0.63 | not run | 0.00 |
+| sleep_current, 200 ns after EN falls | at most 2 uA | 0.026 | 0.003 | not run | 1.375 |
 
 phase_band_mismatch, the quadrature error of 20 fixed-seed mismatch samples
 at tt against mean +/- 3 sigma within 3 deg, from the same run (samples that
@@ -92,7 +92,9 @@ had finished when it was read):
 The row is not met and stands in signoff/pending after three recorded
 attempts (doc/mismatch.rst). wake_all_high is not met either: going into
 power-down the four gates are high together for 0.28 ns at ss_hot on the
-schematic (doc/failures/lo-driver-wake.md). model_agreement and
+schematic (doc/failures/lo-driver-wake.md). At 0.3 V LO EMF the drawn drivers
+do not switch at ss_cold and ss_hot, so phase_lo_range and
+gate_swing_lo_range fail there (doc/failures/lo-driver-low-input.md). model_agreement and
 model_irr_yield wait for the model. The gate swing exceeds vdd because the
 gates ring a little below ground and above the supply.
 
