@@ -699,7 +699,8 @@ def trip_column(cell, kit):
     input_stack(cell, plate, x0 + COLUMNS["trip"] - STACK_X, stack_y("trip"))
 
     # first inverter and its replica side by side, each with dummies
-    inv_p = halves(cell, kit, "inv1_p", x1 + 1.82)
+    inv_x = x1 + 1.82
+    inv_p = halves(cell, kit, "inv1_p", inv_x)
     inverted_x = inv_p[0]["drains"][0]
     inv_n = mos(cell, kit, "inv1_n", inverted_x - pitch(group("inv1_n")[5]) - 0.15)
     trip_p = mos(cell, kit, "trip_p", x1 + 10.5, first="drain")
@@ -710,8 +711,8 @@ def trip_column(cell, kit):
     pullup = mos(cell, kit, "pullup", x1 + 14.55, first="drain", dummies=False)
     hold = mos(cell, kit, "sleep_square", x0 + 0.5, first="drain", dummies=False)
     # one implant across the gap to the first inverter's dummy (pSD.b)
-    hold_right = x0 + 0.5 + pitch(0.13) * 2 + 0.3
-    dummy_left = x1 + 1.82 - ACTIVE_GAP - pitch(0.13) - 0.3
+    hold_right = max(hold["drains"] + hold["sources"]) + 0.15
+    dummy_left = inv_x - ACTIVE_GAP - pitch(0.13) - 0.3
     box(cell, "pSD", hold_right - 0.1, TOPS["pmos"] - 0.8, dummy_left + 0.1, TOPS["pmos"] + 0.3)
     trip_x = trip_n["drains"][0]
     square_end, trip_end = resistor(cell, kit, "bias_trip", trip_x - RES_PITCH)
