@@ -1,6 +1,6 @@
 iq_downmixer wake, sleep and wake again
 .param f_lo=2.44e9 lo_emf=0.4 f_rf={f_lo+5e6} rf_amp=0.05
-.param t_wake=2n t_sleep=252n t_rewake=462n t_stop=612n
+.param t_wake=2n t_sleep=252n t_rewake=462n t_stop=672n
 .csparam t_wake_c={t_wake} t_sleep_c={t_sleep} t_rewake_c={t_rewake} f_lo_c={f_lo}
 .include ../ip/iq_downmixer.sp
 .include fixture.sp
@@ -8,8 +8,9 @@ iq_downmixer wake, sleep and wake again
 vdd vdd 0 {vdd}
 vref vref 0 {vdd}
 
-* The sleep lasts 200 ns and 24 LO periods for the current reading, and
-* the second wake just long enough to be judged at ss_hot.
+* The sleep lasts 200 ns and 24 LO periods for the current reading. The
+* second wake is recorded for 210 ns, so a wake up to the 200 ns limit can be
+* judged; the extracted core at ss_hot needs about 160 ns.
 ven en_drive 0 pwl(0 0 {t_wake} 0 {t_wake+100p} {vdd} {t_sleep} {vdd} {t_sleep+100p} 0
 + {t_rewake} 0 {t_rewake+100p} {vdd})
 

@@ -165,12 +165,15 @@ HEIGHT = RES_Y + RES_UNIT + 1.6
 
 # Placement of the drivers in lo_core: the cells sit GAP_Y off the axis
 # and DRIVER_GAP beyond the filter's edge; the supply and bias buses are
-# rings outside them, in this order outward, at BUS_PITCH.
+# rings outside them, in this order outward, at BUS_PITCH. The vdd ring
+# runs between pd and vbp: side by side they coupled 61 fF, and pd's rising
+# edge lifted vbp by 0.15 V in every driver at once, which kicked all four
+# first inverters below their trip points on the way into power-down.
 DRIVER_GAP = 3.0
 GAP_Y = 2.5
 EXIT = 9.0
 AXIS = 0.0
-BUSES = ("vss", "vdd", "vbp", "pd")
+BUSES = ("vss", "pd", "vdd", "vbp")
 BUS_PITCH = 1.6
 BUS_WIDTH = 1.0
 BUS_INSET = 1.6
