@@ -209,10 +209,12 @@ with the run or test that covers each.
      - The wake bench wakes, sleeps 210 ns and wakes again at every corner.
        Rows wake_all_high (all four gates high together, 0 ns) and
        sleep_current (200 ns after EN falls, at most 2 uA), and wake_time on
-       the worse wake, all in CI. The stages' shut-down still kicks the
-       first inverters' inputs below their trip point at once, for 0.28 ns
-       at ss_hot on the schematic, so wake_all_high is open
-       (signoff/pending).
+       the worse wake, all in CI. Going into power-down the stages' shut-down
+       kicked the first inverters' inputs below their trip point at once.
+       The bias now shuts down about 2 ns after pd, the pd and vbp rings of
+       the drawn core no longer run side by side, and a stronger pd inverter
+       turns the input pull-ups on first (doc/failures/lo-driver-wake.md).
+       wake_time at ss_hot on the extracted core is open (signoff/pending).
    * - M1
      - tt, 20 mismatch samples of the first driver: sigma 2.8 deg on the
        core bench, because the kit draws dL and dW once per instance, the

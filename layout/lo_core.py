@@ -87,7 +87,7 @@ MOS = {
     **repeated("mp3", 9, ("pmos", "stage3", "pgate3", "vdd", 2.0, 0.2, 2)),
     "mn3": ("nmos", "stage3", "ngate3", "vss", 9.0, 0.13, 6),
     "pd_p": ("pmos", "pdb", "pd", "vdd", 1.0, 0.13, 1),
-    "pd_n": ("nmos", "pdb", "pd", "vss", 0.5, 0.13, 1),
+    "pd_n": ("nmos", "pdb", "pd", "vss", 2.0, 0.13, 1),
     "sleep1": ("nmos", "stage1", "pd", "vss", 0.5, 0.13, 1),
     "sleep2": ("nmos", "stage2", "pd", "vss", 0.5, 0.13, 1),
     "sleep3": ("nmos", "stage3", "pd", "vss", 0.5, 0.13, 1),

@@ -49,8 +49,46 @@ reach 1.111 V there (`signoff sim signoff/lo_core.toml core --corner ss_hot
 
 Going into power-down the four gates were high together for 1.3 ns with the
 0.5 um pull-up, 0.37 ns with 2 um and none with 4 um when the capacitor was
-100 fF (the last in a run that stopped 10 ns after EN fell). With 150 fF and 4 um they still are, for 0.28 ns, so the row
-wake_all_high stands open in signoff/pending. A pull-up that acts before the
-stages shut down, or a shut-down that starts from the last stage, would
-remove the kick; neither is built. The layout script draws the new values,
-and DRC and LVS pass.
+100 fF (the last in a run that stopped 10 ns after EN fell). With 150 fF and
+4 um they still were, for 0.28 ns at ss_hot on the schematic.
+
+## The kick into power-down
+
+The wake bench on the extracted core (`signoff sim signoff/iq_downmixer.toml
+wake --corner C`, commit 8fe4d64) read the four gates high together for
+0.16 ns at tt and 0.49 ns at ss_cold, 0.7 to 1.3 ns after EN fell. Two causes
+were found.
+
+On the schematic, pd rose with the bias shut-down: the reference switch, the
+buffer's gate and tail bias and vbp all moved with pd and pdb, so the buffer
+and stage currents fell while the drivers' own pdb was still high and the
+first inverter inputs had no pull-up. bias_enable now shuts the bias down
+from pd_late and pdb_late, about 2 ns behind pd and pdb (a 20 kohm and
+100 fF delay and two inverters). On the schematic at ss_hot the four gates
+then never rose above 6 mV together after EN fell, against 1.13 V before
+(copies of the wake deck with the sleep at 140 ns).
+
+On the extracted core the gates still went high together (0.55 ns at
+ss_hot). Inner nets saved in a copy of the extracted deck showed vbp rising
+from 0.39 to 0.54 V as pd rose, with pd_late still low. The pd and vbp
+rings of lo_core ran side by side and the extraction gave 61 fF between them,
+so pd's edge lifted vbp and cut the stage currents of all four drivers at
+once. The vdd ring now runs between them (0.14 fF left).
+
+With the rings apart the gates were still high together for 0.54 ns at
+ss_hot (wake bench on the extracted core, commit 1eedceb). In that run the
+stage pull-downs, which switch with pd, had stage 3 falling while the
+drivers' pdb was still halfway, so the square pull-up came too late. In copies
+of the extracted deck with the sleep at 190 ns, a 2 um NMOS in the drivers'
+pd inverter in place of 0.5 um brought pdb down 0.3 ns sooner, and the four
+gates then stayed below 1 mV together after EN fell; stage pull-downs of
+0.15 um by 2 um did nearly as well (21 mV) but need a larger change to the
+drawing. The drivers now have the 2 um NMOS.
+
+## Wake time on the extracted core
+
+The same runs settled the first wake at ss_hot in 217 ns, against 91 ns on
+the schematic, which breaks the 200 ns limit. The gates reach full swing only
+130 to 160 ns after EN rises, while the supply current builds up over about
+200 ns. The slow node has not been found yet, so wake_time stands in
+signoff/pending.
