@@ -308,10 +308,11 @@ Neither was simulated, and either would first go to a design review.
 The drawn design
 ----------------
 
-The drawn core carries attempt 1 with three changes made for the wake, not
+The drawn core carries attempt 1 with four changes made for the wake, not
 for matching: the PMOS gate resistors at 100 kohm in place of 200 kohm, the
-first inverter's coupling capacitor at 150 fF in place of 200 fF, and a 4 um
-pull-up on that inverter's input in power-down (doc/failures/lo-driver-wake.md).
+first inverter's coupling capacitor at 150 fF in place of 200 fF, a 4 um
+pull-up on that inverter's input in power-down, and a 2 um NMOS in the pd
+inverter (doc/failures/lo-driver-wake.md).
 The smaller coupling capacitor passes less of stage 3's swing to the first
 inverter, which is already driven far beyond its trip point.
 
