@@ -321,8 +321,7 @@ The row on the extracted core
 
 The row runs in ``signoff run signoff/iq_downmixer.toml`` on the extracted
 core of the drawn design, 20 samples at tt at each of the three frequencies.
-The CI run of commit 785abb2 on a clean clone gave, read from its run folders
-at 19:25 UTC (samples that had finished by then):
+The CI run of commit bef778d on a clean clone gave, read from its run folders:
 
 .. list-table::
    :header-rows: 1
@@ -332,25 +331,33 @@ at 19:25 UTC (samples that had finished by then):
      - Mean (deg)
      - Sigma (deg)
      - Mean +/- 3 sigma (deg)
-     - Mean + 3.78 sigma (deg)
+     - abs(mean) + 3.78 sigma (deg)
    * - 2.40 GHz
      - 20
-     - -1.66
-     - 0.56
-     - -3.34 to +0.02
-     - 3.78
+     - -1.88
+     - 0.64
+     - -3.79 to +0.03
+     - 4.29
    * - 2.44 GHz
      - 20
-     - -1.67
-     - 0.57
-     - -3.38 to +0.04
-     - 3.82
+     - -1.89
+     - 0.65
+     - -3.86 to +0.07
+     - 4.37
    * - 2.48 GHz
      - 20
-     - -1.67
-     - 0.58
-     - -3.41 to +0.06
-     - 3.86
+     - -1.90
+     - 0.67
+     - -3.91 to +0.10
+     - 4.43
+
+The CI run of commit 785abb2 had read -1.66 to -1.67 deg of mean and 0.56 to
+0.58 deg of sigma. The nominal tt figures of the two runs agree within
+0.03 deg, so the difference is in the samples. ngspice draws the kit's
+mismatch in the order that the netlist expands, and the six devices added to
+bias_enable for the power-down order (doc/failures/lo-driver-wake.md) moved
+every later draw, so the 20 samples are not the same 20 circuits. Twenty
+samples fix the mean only to about 0.15 deg and sigma to about 16%.
 
 The sigma on the extracted core is smaller than on the schematic core bench
 (0.74 deg), because the extraction gives each finger its own length and

@@ -23,12 +23,12 @@ remove the amplitude error that remains.
 
 ### The drawn core
 
-`signoff run signoff/lo_core.toml` at commit 785abb2 (run from the working
-tree of commit b142311, which differs only in documents) signs the drawn core
-off: zero DRC errors in the kit's KLayout deck, an LVS match of 440 devices
-and 11 ports in netgen, 1241 fF of extracted wiring, and the planted layout
-fault caught by LVS. Its extracted netlist gives core_phase_band, the
-quadrature error at the gates of the core alone, at every corner:
+The CI run of commit bef778d on a clean clone (`.ci/run`, which runs
+`signoff run signoff/lo_core.toml` whole) signs the drawn core off with
+SIGNOFF PASS: zero DRC errors in the kit's KLayout deck, an LVS match of
+440 devices and 11 ports, 1242 fF of extracted wiring, and the planted
+layout fault caught by LVS. Its extracted netlist gives core_phase_band, the quadrature error at the
+gates of the core alone, at every corner:
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_hot | Status |
 |---|---|---|---|---|---|---|
@@ -49,54 +49,54 @@ from build/gds/lo_core.gds).
 
 ### The whole circuit
 
-The figures below come from the CI run of commit 785abb2 on a clean clone
-(`.ci/run`, which runs `signoff run signoff/iq_downmixer.toml` whole), read
-from that run's folders at 19:25 UTC, on the extracted core with lo_buffer,
-iq_mixer and bias_enable on their schematics. The ppf2 row runs on the
-filter's schematic alone and the loop row on four schematic drivers. Each
-figure is the worst over 2.40, 2.44 and 2.48 GHz at its corner. "not run"
-marks a point that this CI run had not reached when it was read: the whole
-run takes far longer than its budget on the extracted core (signoff/pending,
-benches/README.md), and its verdict is not quoted here.
+The figures below come from the same CI run (`signoff run
+signoff/iq_downmixer.toml` whole, verdict SIGNOFF OPEN), on the extracted core
+with lo_buffer, iq_mixer and bias_enable on their schematics ("extracted
+core" in the last column). The ppf2 row runs on the filter's schematic alone
+and the loop row on four schematic drivers ("schematic"). Each figure is the
+worst over the LO frequencies and levels of its row at its corner. At 0.3 V
+LO EMF at ss_cold and ss_hot the drivers did not switch, so those runs gave no
+phase, and the gate swings of the two range rows were read from the runs'
+logs.
 
-| Row | Limit | tt | ss_cold | ss_hot | ff_hot |
-|---|---|---|---|---|---|
-| irr_typical, image rejection | at least 30 dB, tt | 32.9 |  |  |  |
-| irr_band, image rejection | at least 25 dB | 32.9 | 34.0 | 30.6 | 34.4 |
-| gain_band, conversion gain from the RF pins | at least -6 dB | -3.16 | -2.56 | -1.95 | -3.45 |
-| phase_band, quadrature error at the gates | within 3 deg | -1.76 | +1.70 | +1.85 | -1.39 |
-| wake_time, the worse of two wakes | at most 200 ns | 90.7 | 123.4 | not run | 56.9 |
-| power_down_current, LO driven | at most 2 uA | 0.024 | 0.001 | 0.030 | 1.481 |
-| active_power, 2.44 GHz | at most 13 mW, tt | 12.99 |  |  |  |
-| driver_loop_stability, phase margin | at least 60 deg | 78.9 | 81.3 | 82.2 | 76.5 |
-| startup, from a 50 ns supply ramp | at most 1000 ns | 62.0 | 108.8 | 170.7 | 54.2 |
-| phase_band_stretch (stretch) | within 1.5 deg | -1.76 | +1.70 | +1.85 | -1.39 |
-| filter_hd3, third harmonic at the filter input | at most -50 dBc | -57.7 | -50.5 | -51.2 | -59.5 |
-| gate_swing, smallest gate swing over vdd | at least 0.9 | 1.07 | 1.14 | 1.06 | 1.04 |
-| phase_lo_range, at 0.3 and 0.6 V LO EMF | within 3 deg | -2.05 | +0.97 | +1.95 | -1.66 |
-| gate_swing_lo_range, at 0.3 and 0.6 V LO EMF | at least 0.9 | 1.07 | 0.19 | 0.04 | 1.04 |
-| ppf2_quadrature, the filter alone (schematic) | within 0.3 deg | +0.037 | +0.012 | -0.159 | +0.049 |
-| wake_all_high, all four gates high together | at most 0 ns | 0.23 | 0.63 | not run | 0.00 |
-| sleep_current, 200 ns after EN falls | at most 2 uA | 0.026 | 0.003 | not run | 1.375 |
+| Row | Limit | tt | ss_cold | ss_hot | ff_hot | Netlist |
+|---|---|---|---|---|---|---|
+| irr_typical, image rejection | at least 30 dB, tt | 32.9 |  |  |  | extracted core |
+| irr_band, image rejection | at least 25 dB | 32.9 | 34.0 | 30.6 | 34.4 | extracted core |
+| gain_band, conversion gain from the RF pins | at least -6 dB | -3.16 | -2.56 | -1.95 | -3.45 | extracted core |
+| phase_band, quadrature error at the gates | within 3 deg | -1.76 | +1.70 | +1.85 | -1.39 | extracted core |
+| wake_time, the worse of two wakes | at most 200 ns | 93.8 | 126.6 | 217.4 | 59.4 | extracted core |
+| power_down_current, LO driven | at most 2 uA | 0.025 | 0.001 | 0.030 | 1.493 | extracted core |
+| active_power, 2.44 GHz | at most 13 mW, tt | 12.993 |  |  |  | extracted core |
+| driver_loop_stability, phase margin | at least 60 deg | 78.9 | 81.3 | 82.2 | 76.5 | schematic |
+| startup, from a 50 ns supply ramp | at most 1000 ns | 63.7 | 115.3 | 182.6 | 54.2 | extracted core |
+| phase_band_stretch (stretch) | within 1.5 deg | -1.76 | +1.70 | +1.85 | -1.39 | extracted core |
+| filter_hd3, third harmonic at the filter input | at most -50 dBc | -57.7 | -50.5 | -51.2 | -59.5 | extracted core |
+| gate_swing, smallest gate swing over vdd | at least 0.9 | 1.07 | 1.14 | 1.06 | 1.04 | extracted core |
+| phase_lo_range, at 0.3 and 0.6 V LO EMF | within 3 deg | -2.05 | +0.97, none at 0.3 V | +1.95, none at 0.3 V | -1.66 | extracted core |
+| gate_swing_lo_range, at 0.3 and 0.6 V LO EMF | at least 0.9 | 1.07 | 0.19 | 0.04 | 1.03 | extracted core |
+| ppf2_quadrature, the filter alone (schematic) | within 0.3 deg | +0.041 | +0.012 | -0.159 | +0.049 | schematic |
+| wake_all_high, all four gates high together | at most 0 ns | 0.00 | 0.00 | 0.00 | 0.00 | extracted core |
+| sleep_current, 200 ns after EN falls | at most 2 uA | 0.026 | 0.003 | 0.037 | 1.387 | extracted core |
 
 phase_band_mismatch, the quadrature error of 20 fixed-seed mismatch samples
-at tt against mean +/- 3 sigma within 3 deg, from the same run (samples that
-had finished when it was read):
+at tt against mean +/- 3 sigma within 3 deg, from the same run:
 
-| LO | Samples | Mean (deg) | Sigma (deg) | Mean +/- 3 sigma (deg) | Mean + 3.78 sigma (deg) |
+| LO | Samples | Mean (deg) | Sigma (deg) | Mean +/- 3 sigma (deg) | abs(mean) + 3.78 sigma (deg) |
 |---|---|---|---|---|---|
-| 2.40 GHz | 20 | -1.66 | 0.56 | -3.34 to +0.02 | 3.78 |
-| 2.44 GHz | 20 | -1.67 | 0.57 | -3.38 to +0.04 | 3.82 |
-| 2.48 GHz | 20 | -1.67 | 0.58 | -3.41 to +0.06 | 3.86 |
+| 2.40 GHz | 20 | -1.88 | 0.64 | -3.79 to +0.03 | 4.29 |
+| 2.44 GHz | 20 | -1.89 | 0.65 | -3.86 to +0.07 | 4.37 |
+| 2.48 GHz | 20 | -1.90 | 0.67 | -3.91 to +0.10 | 4.43 |
 
-The row is not met and stands in signoff/pending after three recorded
-attempts (doc/mismatch.rst). wake_all_high is not met either: going into
-power-down the four gates are high together for 0.28 ns at ss_hot on the
-schematic (doc/failures/lo-driver-wake.md). At 0.3 V LO EMF the drawn drivers
-do not switch at ss_cold and ss_hot, so phase_lo_range and
-gate_swing_lo_range fail there (doc/failures/lo-driver-low-input.md). model_agreement and
-model_irr_yield wait for the model. The gate swing exceeds vdd because the
-gates ring a little below ground and above the supply.
+Four rows are not met, and each stands in signoff/pending with its reason.
+phase_band_mismatch misses after three recorded attempts (doc/mismatch.rst).
+wake_time misses at ss_hot only, where the extracted core wakes far slower
+than the schematic (doc/failures/lo-driver-wake.md). At 0.3 V LO EMF the
+drawn drivers do not switch at ss_cold and ss_hot, so phase_lo_range and
+gate_swing_lo_range fail there (doc/failures/lo-driver-low-input.md).
+model_agreement and model_irr_yield wait for the model. The gate swing
+exceeds vdd because the gates ring a little below ground and above the
+supply.
 
 ## Ports
 
