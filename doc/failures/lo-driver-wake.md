@@ -80,10 +80,12 @@ ss_hot (wake bench on the extracted core, commit 1eedceb). In that run the
 stage pull-downs, which switch with pd, had stage 3 falling while the
 drivers' pdb was still halfway, so the square pull-up came too late. In copies
 of the extracted deck with the sleep at 190 ns, a 2 um NMOS in the drivers'
-pd inverter in place of 0.5 um brought pdb down 0.3 ns sooner, and the four
-gates then stayed below 1 mV together after EN fell; stage pull-downs of
-0.15 um by 2 um did nearly as well (21 mV) but need a larger change to the
-drawing. The drivers now have the 2 um NMOS.
+pd inverter in place of 0.5 um brought pdb down 0.3 ns sooner. With it the
+lowest of the four gates stayed below 2.3 mV after EN fell at tt, ss_cold
+and ss_hot; stage pull-downs of 0.15 um by 2 um did nearly as well at ss_hot
+(21 mV) but need a larger change to the drawing. The drivers now have the
+2 um NMOS, and the CI run of bef778d read no time with all four gates high
+at any corner, through both wakes and the sleep between them.
 
 ## Wake time on the extracted core
 
