@@ -80,9 +80,9 @@ xmp3_9 stage3 pgate3 vdd vdd sg13_lv_pmos w=2u l=0.2u ng=2
 xmn3 stage3 ngate3 vss vss sg13_lv_nmos w=9u l=0.13u ng=6
 
 * power-down complement
-* The 2 um NMOS turns the square pull-up on within 0.3 ns of pd, ahead of
-* the stage 3 fall that the stage pull-downs start: with 0.5 um the four gates
-* were high together for 0.5 ns at ss_hot on the extracted core.
+* The 2 um NMOS turns the square pull-up on 0.3 ns sooner than 0.5 um did,
+* ahead of the stage 3 fall that the stage pull-downs start: with 0.5 um the
+* four gates were high together for 0.5 ns at ss_hot on the extracted core.
 xpd_p pdb pd vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
 xpd_n pdb pd vss vss sg13_lv_nmos w=2u l=0.13u ng=1
 

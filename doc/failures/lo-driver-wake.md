@@ -69,7 +69,8 @@ then never rose above 6 mV together after EN fell, against 1.13 V before
 (copies of the wake deck with the sleep at 140 ns).
 
 On the extracted core the gates still went high together (0.55 ns at
-ss_hot). Inner nets saved in a copy of the extracted deck showed vbp rising
+ss_hot, read from that run's record, which was too short for the bench's own
+measurement of the second wake). Inner nets saved in a copy of the extracted deck showed vbp rising
 from 0.39 to 0.54 V as pd rose, with pd_late still low. The pd and vbp
 rings of lo_core ran side by side and the extraction gave 61 fF between them,
 so pd's edge lifted vbp and cut the stage currents of all four drivers at
@@ -89,8 +90,10 @@ at any corner, through both wakes and the sleep between them.
 
 ## Wake time on the extracted core
 
-The same runs settled the first wake at ss_hot in 217 ns, against 91 ns on
-the schematic, which breaks the 200 ns limit. The gates reach full swing only
+The wake bench on the extracted core at commit 1eedceb, and again the CI run
+of bef778d, settled the first wake at ss_hot in 217 ns, against 91 ns on the
+schematic (`signoff sim signoff/iq_downmixer.toml wake --corner ss_hot
+--schematic` at commit 8fe4d64), which breaks the 200 ns limit. The gates reach full swing only
 130 to 160 ns after EN rises, while the supply current builds up over about
 200 ns. The slow node has not been found yet, so wake_time stands in
 signoff/pending.
