@@ -7,7 +7,7 @@ export PYTHON_EXE
 KLAYOUT_PYTHON ?= $(PYTHON_EXE)
 CONFIG := signoff/iq_downmixer.toml
 
-.PHONY: all venv tables test irr-tt signoff crossings mismatch-split pending clean gds rules layout-plot
+.PHONY: all venv tables test irr-tt signoff crossings mismatch-split pending clean gds pex rules layout-plot
 
 all: tables test
 
@@ -24,10 +24,10 @@ tables: venv
 test: venv
 	$(PYTHON) -m pytest -q tests
 
-irr-tt: venv gds
+irr-tt: venv pex
 	PATH=$(CURDIR)/.venv/bin:$$PATH signoff sim $(CONFIG) irr --corner tt
 
-signoff: venv gds
+signoff: venv pex
 	PATH=$(CURDIR)/.venv/bin:$$PATH signoff run $(CONFIG)
 	PATH=$(CURDIR)/.venv/bin:$$PATH signoff run signoff/lo_core.toml
 
@@ -51,6 +51,13 @@ crossings: venv
 # the rule script and the picture.
 gds: venv
 	PYTHON_EXE=$(KLAYOUT_PYTHON) $(PYTHON) layout/lo_core.py
+
+# The netlist that both configurations sign off (their extracted key):
+# Magic's extraction as signoff extract writes it, with each drawn
+# transistor's fingers joined into the schematic's device.
+pex: gds
+	signoff extract signoff/lo_core.toml lo_core -D pex=""
+	$(PYTHON) layout/join_fingers.py build/extracted/lo_core.spice ip/lo_core.sp build/pex/lo_core.spice
 
 # Under signoff the rule script also checks that the netlist signed off is
 # this layout's.

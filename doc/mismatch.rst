@@ -40,18 +40,52 @@ Extraction and unit instances
 Magic's extraction turns each finger of a multi-finger device into its own
 instance. The extracted lo_core netlist of ``signoff run
 signoff/lo_core.toml`` (commit 0657c08 with ``klu`` in its options,
-build/signoff/lo_core/netlists/lo_core.spice) holds 836 MOS instances, each
+build/signoff/lo_core/netlists/lo_core.spice) held 836 MOS instances, each
 with w equal to one finger's width and pre_layout=0: the 676 fingers of the
 schematic's 328 driver instances, and 160 one-finger dummies with gate, drain
 and source on a rail. netgen's LVS merges parallel devices and series
-resistors before it compares, and reports 440 matched devices. On the
-extracted core, then, the kit draws dL and dW for each finger. A schematic
-instance of two fingers draws once for both, so a split on the schematic
-overstates the dL and dW share by about sqrt(2) against the drawn core, and a
-device that the schematic writes as one instance of many fingers is
-overstated far more. Writing a device as repeated unit instances in the
-schematic is therefore allowed here: the layout draws every finger as a
-separate device and the extraction keeps each one.
+resistors before it compares, and reports 440 matched devices. On that
+netlist the kit drew dL and dW for each finger, about twice as often as the
+schematic, whose repeated units are mostly of two fingers. The layout draws a
+device's repeated units side by side in shared rows of fingers (a PMOS of
+many units as two halves, layout/lo_core.py), so no drawn boundary marks
+where one unit ends; the fingers are separate gates with their own edges.
+
+Up to commit 3d096a0 the sign-off simulated that finger-by-finger netlist.
+From the commit that adds layout/join_fingers.py, both configurations sign
+off the project's own netlist (their ``extracted`` key, written by ``make
+pex``): Magic's extraction as ``signoff extract``
+writes it, with the shorted dummies dropped and each group of parallel
+fingers joined back into the schematic's devices, with their finger counts
+and their share of the extracted source and drain areas and perimeters. The
+kit therefore draws its mismatch once for each schematic device on the
+extracted core, as in a schematic run, and a device written as repeated unit
+instances keeps one draw for each unit. signoff's pex check still extracts
+with Magic and holds the project's netlist to the schematic and to Magic's
+capacitance; its LVS matches 440 devices and 11 ports, as before.
+
+The two netlists differ in one more way. The kit gives a transistor's outer
+fringe capacitance as cfrw = 2e-16/ng (NMOS) and 1e-16/ng (PMOS) in its
+sg13g2_moslv_parm.lib, so a finger simulated as a one-finger device carries
+the fringe of an isolated device, and ng fingers joined into one device carry
+1/ng of it each. One PMOS of two 0.5 um fingers (l = 0.2 um) and the same two
+fingers as separate devices draw the same DC current to ten digits, and
+their drain currents at 2.44 GHz differ by 0.56 deg in phase; with the /ng
+taken out of a copy of the kit's parameters they agree to ten digits
+(/work/runs/speed/nf, decks nf2.sp and nf3.sp of this session, not kept).
+The joined netlist gives each schematic device the fringe that the kit gives
+it in a schematic run. The layout draws repeated units as longer rows of
+fingers, which the kit would model with a larger ng and less fringe still,
+so the joined netlist sits between the finger-by-finger one and the kit's
+model of the drawn rows. Magic's as = 0 on fingers that share a source
+touches only the shorted dummies, which the joined netlist drops.
+
+On the phase bench at tt and 2.44 GHz (copies of the CI run's deck of
+commit bef778d, one with the joined lo_core) the quadrature error moved from
+-1.75 to -1.62 deg, driver input 0 from 44.0 to 44.6 mV, and the run took
+54 against 152 CPU-seconds. Dropping the shorted dummies alone left the
+quadrature error, gate swing and driver input of that run unchanged to the
+digits printed.
 
 The split
 ---------
@@ -362,4 +396,51 @@ samples fix the mean only to about 0.15 deg and sigma to about 16%.
 The sigma on the extracted core is smaller than on the schematic core bench
 (0.74 deg), because the extraction gives each finger its own length and
 width draw, while the mean is larger, because the drawn wiring lowers the
-driver inputs. The row stays open with these figures in signoff/pending.
+driver inputs.
+
+On the joined netlist
+---------------------
+
+Both configurations now sign off the netlist of layout/join_fingers.py
+(Extraction and unit instances, above), in which the kit draws mismatch
+once for each schematic device and each device carries the fringe
+capacitance that the kit gives it. ``signoff sim signoff/iq_downmixer.toml
+phase --corner tt`` on the working tree of that change gave, from the row's
+printed bounds (mean and sigma derived from them):
+
+.. list-table::
+   :header-rows: 1
+
+   * - LO
+     - Samples
+     - Mean (deg)
+     - Sigma (deg)
+     - Mean +/- 3 sigma (deg)
+     - abs(mean) + 3.78 sigma (deg)
+   * - 2.40 GHz
+     - 20
+     - -1.39
+     - 0.55
+     - -3.04 to +0.26
+     - 3.47
+   * - 2.44 GHz
+     - 20
+     - -1.35
+     - 0.56
+     - -3.03 to +0.32
+     - 3.46
+   * - 2.48 GHz
+     - 20
+     - -1.32
+     - 0.56
+     - -3.01 to +0.37
+     - 3.45
+
+The nominal runs of the same command read -1.67, -1.62 and -1.58 deg; the
+mean of twenty samples sits 0.3 deg above them, more than its own
+uncertainty of about 0.12 deg. The row is still missed, by 0.01 to 0.04 deg
+at its lower bound and by about 0.45 deg against the design margin of
+finding 8 of the design review (abs(mean) + 3.78 sigma within 3 deg). It
+stays open with these figures in signoff/pending, after the three recorded
+attempts; it is not attempted again before the rest of the specification is
+built.

@@ -122,11 +122,12 @@ failing item stands in signoff/pending.
 Each of these commands sets up the Python environment (.venv, from
 requirements.txt) on a fresh machine and then does its job:
 
-    make irr-tt     # draws lo_core, then image rejection and gain of the whole circuit at tt, 2.40 to 2.48 GHz
-    make test       # tests of the measurement, the mismatch split and the rule script
+    make irr-tt     # draws and extracts lo_core, then image rejection and gain of the whole circuit at tt, 2.40 to 2.48 GHz
+    make test       # tests of the measurement, the mismatch split, the rule script and the finger join
 
-CI (`.ci/run`) installs what is missing, builds the sizing tables and the
-GDS of lo_core, runs `make test`, runs `signoff run` whole on
+CI (`.ci/run`) installs what is missing, builds the sizing tables, the
+GDS of lo_core and the netlist that both configurations sign off (`make
+pex`), runs `make test`, runs `signoff run` whole on
 signoff/iq_downmixer.toml and signoff/lo_core.toml, and prints
 signoff/pending.
 
@@ -137,9 +138,9 @@ signoff/pending.
 | ip/ | one hand-written subcircuit a cell: lo_buffer, ppf2, lo_driver, lo_core, iq_mixer, bias_enable, and the top level iq_downmixer |
 | benches/ | ngspice decks, one a bench; benches/README.md gives their length, step and CPU time |
 | polyphase/ | Python: the sizing tables (`make tables`), the measurement of image rejection, phase and settling, and the mismatch split (`make mismatch-split`) |
-| layout/ | the gdstk script of lo_core (`make gds`), the project's latch-up and wide-metal rule script (`make rules`) and the layout picture (`make layout-plot`) |
+| layout/ | the gdstk script of lo_core (`make gds`), the join of each schematic device's extracted fingers into the netlist signed off (`make pex`), the project's latch-up and wide-metal rule script (`make rules`) and the layout picture (`make layout-plot`) |
 | signoff/ | the sign-off configurations, the copies of the locked limits and the pending list |
-| tests/ | tests of the measurement and the rule script, and the planted faults in tests/faults/ |
+| tests/ | tests of the measurement, the mismatch split, the rule script and the finger join, the join's input netlists in tests/cases/, and the planted faults in tests/faults/ |
 | doc/ | the design review, the mismatch record, the crossing runs, notes on each design failure, and the plots |
 
 ## Sizing tables

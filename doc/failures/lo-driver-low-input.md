@@ -24,3 +24,21 @@ longer reaches full swing from a third less input.
 Not made. More gain ahead of the first inverter, or less capacitance on the
 gain stages' nodes, is needed at the slow corners; both cost power, which
 stands at 12.99 mW against 13 mW at tt. Both rows stand in signoff/pending.
+
+## Cause found later
+
+Most of the lost gain was the netlist's, not the wiring's. On Magic's
+extraction every gate finger was a transistor of its own, and the kit's
+model gives a transistor's outer fringe capacitance as cfrw/ng, so each
+finger carried the fringe of an isolated one-finger device, up to ng times
+what the kit gives the schematic's devices (doc/mismatch.rst, Extraction
+and unit instances). On the netlist of layout/join_fingers.py, which both
+configurations now sign off, the drivers still receive 37 to 38 mV at
+ss_cold and 33 to 34 mV at ss_hot at 0.3 V EMF, and switch fully: the
+smallest gate swing is 1.13 of vdd at ss_cold and 1.08 at ss_hot, and the
+quadrature error at 0.3 V EMF is +1.07 to +1.56 deg at ss_cold and +1.53 to
++2.22 deg at ss_hot (`signoff sim signoff/iq_downmixer.toml phase_range
+--corner ss_cold,ss_hot --samples 0`, working tree of this change). Both
+rows hold at tt and ff_hot too (the same command at those corners), and
+have left signoff/pending.
+

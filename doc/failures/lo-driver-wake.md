@@ -97,3 +97,17 @@ schematic (`signoff sim signoff/iq_downmixer.toml wake --corner ss_hot
 130 to 160 ns after EN rises, while the supply current builds up over about
 200 ns. The slow node has not been found yet, so wake_time stands in
 signoff/pending.
+
+The cause was in the netlist, not in the drawing. signoff simulated Magic's
+extraction, in which every gate finger is a transistor of its own, and the
+kit's model gives a transistor's outer fringe capacitance as cfrw/ng, so
+each finger carried the fringe of an isolated one-finger device: up to ng
+times what the kit gives the schematic's devices (doc/mismatch.rst,
+Extraction and unit instances). Since both configurations sign off the
+netlist of layout/join_fingers.py, which joins each schematic device's
+fingers back into one transistor, the wake bench reads 78.7, 87.8, 117.7
+and 50.3 ns at tt, ss_cold, ss_hot and ff_hot, the worse of the two wakes
+at each, with no time of all four gates high (`signoff sim
+signoff/iq_downmixer.toml wake --samples 0`, working tree of this change).
+wake_time has left signoff/pending.
+
