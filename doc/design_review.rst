@@ -188,8 +188,9 @@ with the run or test that covers each.
        two hours. Both configurations now sign off the netlist of
        layout/join_fingers.py, which joins each schematic device's fingers
        into one transistor (328 instances, doc/mismatch.rst), and the same
-       run at 2.48 GHz takes 49 CPU-seconds. Not met yet: the whole of CI
-       still costs more than 200 CPU-minutes (signoff/pending).
+       run at 2.48 GHz takes 49 CPU-seconds. Not met yet: the CI run of
+       commit 4a46f19 took 56 minutes on 8 cores and 404 CPU-minutes
+       (signoff/pending).
    * - R5
      - ss_cold, 2.48 GHz: raising the driver input from 57 to 70 mV through
        the buffer costs 1.8 dB more drive, while filter_hd3 has 0.4 dB of
@@ -220,8 +221,8 @@ with the run or test that covers each.
        the drawn core no longer run side by side, and a stronger pd inverter
        turns the input pull-ups on first (doc/failures/lo-driver-wake.md).
        On Magic's finger-by-finger netlist wake_time failed at ss_hot
-       (217 ns); on the joined netlist it reads 117.7 ns there
-       (doc/failures/lo-driver-wake.md).
+       (217 ns); on the joined netlist it reads 117.7 ns there in the CI
+       run of commit 4a46f19 (doc/failures/lo-driver-wake.md).
    * - M1
      - tt, 20 mismatch samples of the first driver: sigma 2.8 deg on the
        core bench, because the kit draws dL and dW once per instance, the

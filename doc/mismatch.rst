@@ -405,8 +405,9 @@ Both configurations now sign off the netlist of layout/join_fingers.py
 (Extraction and unit instances, above), in which the kit draws mismatch
 once for each schematic device and each device carries the fringe
 capacitance that the kit gives it. ``signoff sim signoff/iq_downmixer.toml
-phase --corner tt`` on the working tree of that change gave, from the row's
-printed bounds (mean and sigma derived from them):
+phase --corner tt`` on the working tree of that change, and again the CI run
+of commit 4a46f19 on a clean clone, gave, from the row's printed bounds (mean
+and sigma derived from them):
 
 .. list-table::
    :header-rows: 1

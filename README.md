@@ -23,22 +23,28 @@ remove the amplitude error that remains.
 
 ### The drawn core
 
-The CI run of commit bef778d on a clean clone (`.ci/run`, which runs
+The CI run of commit 4a46f19 on a clean clone (`.ci/run`, which runs
 `signoff run signoff/lo_core.toml` whole) signs the drawn core off with
 SIGNOFF PASS: zero DRC errors in the kit's KLayout deck, an LVS match of
-440 devices and 11 ports, 1242 fF of extracted wiring, and the planted
-layout fault caught by LVS. Its extracted netlist gives core_phase_band, the quadrature error at the
-gates of the core alone, at every corner:
+440 devices and 11 ports, 1242 fF of extracted wiring, and the planted layout fault caught by
+LVS. Its extracted netlist, Magic's with each schematic device's fingers
+joined into one transistor (`make pex`, doc/mismatch.rst), gives
+core_phase_band, the quadrature error at the gates of the core alone, at
+every corner:
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_hot | Status |
 |---|---|---|---|---|---|---|
-| core_phase_band, extracted core, worst of 2.40 to 2.48 GHz | within 3 deg | -1.82 | +1.62 | +1.62 | -1.41 | met |
+| core_phase_band, extracted core, worst of 2.40 to 2.48 GHz | within 3 deg | -1.76 | +1.08 | +1.73 | -1.52 | met |
 | tie_distance (own rule, layout/rules.py) | at most 20 um | 2.9 | | | | met |
 | wide_metal_spacing (own rule, layout/rules.py) | at most 0 pairs | 0 | | | | met |
 
 The same bench on the schematic of the first matching attempt read -1.45 to
 +1.28 deg (doc/mismatch.rst); the drawn drivers' wiring capacitance to the
 rails accounts for most of the difference (doc/failures/lo-driver-layout-coupling.md).
+Up to commit 3d096a0 the sign-off simulated Magic's netlist finger by
+finger, in which the kit's fringe capacitance (cfrw/ng) gave each finger
+the fringe of a one-finger device; that netlist read -1.82 to +1.62 deg here
+and failed wake_time and the LO range rows below.
 
 ![lo_core layout](doc/plots/lo_core_layout.png)
 
@@ -50,53 +56,52 @@ from build/gds/lo_core.gds).
 ### The whole circuit
 
 The figures below come from the same CI run (`signoff run
-signoff/iq_downmixer.toml` whole, verdict SIGNOFF OPEN), on the extracted core
-with lo_buffer, iq_mixer and bias_enable on their schematics ("extracted
+signoff/iq_downmixer.toml` whole, verdict SIGNOFF OPEN), on the same joined
+extracted core with lo_buffer, iq_mixer and bias_enable on their schematics ("extracted
 core" in the last column). The ppf2 row runs on the filter's schematic alone
 and the loop row on four schematic drivers ("schematic"). Each figure is the
-worst over the LO frequencies and levels of its row at its corner. At 0.3 V
-LO EMF at ss_cold and ss_hot the drivers did not switch, so those runs gave no
-phase, and the gate swings of the two range rows were read from the runs'
-logs.
+worst over the LO frequencies and levels of its row at its corner.
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_hot | Netlist |
 |---|---|---|---|---|---|---|
-| irr_typical, image rejection | at least 30 dB, tt | 32.9 |  |  |  | extracted core |
-| irr_band, image rejection | at least 25 dB | 32.9 | 34.0 | 30.6 | 34.4 | extracted core |
-| gain_band, conversion gain from the RF pins | at least -6 dB | -3.16 | -2.56 | -1.95 | -3.45 | extracted core |
-| phase_band, quadrature error at the gates | within 3 deg | -1.76 | +1.70 | +1.85 | -1.39 | extracted core |
-| wake_time, the worse of two wakes | at most 200 ns | 93.8 | 126.6 | 217.4 | 59.4 | extracted core |
+| irr_typical, image rejection | at least 30 dB, tt | 33.4 |  |  |  | extracted core |
+| irr_band, image rejection | at least 25 dB | 33.4 | 38.8 | 33.1 | 33.4 | extracted core |
+| gain_band, conversion gain from the RF pins | at least -6 dB | -3.26 | -2.98 | -2.86 | -3.61 | extracted core |
+| phase_band, quadrature error at the gates | within 3 deg | -1.67 | +1.06 | +2.00 | -1.53 | extracted core |
+| wake_time, the worse of two wakes | at most 200 ns | 78.7 | 87.8 | 117.7 | 50.3 | extracted core |
 | power_down_current, LO driven | at most 2 uA | 0.025 | 0.001 | 0.030 | 1.493 | extracted core |
-| active_power, 2.44 GHz | at most 13 mW, tt | 12.993 |  |  |  | extracted core |
+| active_power, 2.44 GHz | at most 13 mW, tt | 12.501 |  |  |  | extracted core |
 | driver_loop_stability, phase margin | at least 60 deg | 78.9 | 81.3 | 82.2 | 76.5 | schematic |
-| startup, from a 50 ns supply ramp | at most 1000 ns | 63.7 | 115.3 | 182.6 | 54.2 | extracted core |
-| phase_band_stretch (stretch) | within 1.5 deg | -1.76 | +1.70 | +1.85 | -1.39 | extracted core |
-| filter_hd3, third harmonic at the filter input | at most -50 dBc | -57.7 | -50.5 | -51.2 | -59.5 | extracted core |
-| gate_swing, smallest gate swing over vdd | at least 0.9 | 1.07 | 1.14 | 1.06 | 1.04 | extracted core |
-| phase_lo_range, at 0.3 and 0.6 V LO EMF | within 3 deg | -2.05 | +0.97, none at 0.3 V | +1.95, none at 0.3 V | -1.66 | extracted core |
-| gate_swing_lo_range, at 0.3 and 0.6 V LO EMF | at least 0.9 | 1.07 | 0.19 | 0.04 | 1.03 | extracted core |
+| startup, from a 50 ns supply ramp | at most 1000 ns | 62.4 | 78.0 | 87.1 | 53.7 | extracted core |
+| phase_band_stretch (stretch) | within 1.5 deg | -1.67 | +1.06 | +2.00 | -1.53 | extracted core |
+| filter_hd3, third harmonic at the filter input | at most -50 dBc | -57.7 | -50.5 | -51.2 | -59.6 | extracted core |
+| gate_swing, smallest gate swing over vdd | at least 0.9 | 1.07 | 1.14 | 1.09 | 1.04 | extracted core |
+| phase_lo_range, at 0.3 and 0.6 V LO EMF | within 3 deg | -1.67 | +1.56 | +2.22 | -1.73 | extracted core |
+| gate_swing_lo_range, at 0.3 and 0.6 V LO EMF | at least 0.9 | 1.07 | 1.13 | 1.08 | 1.04 | extracted core |
 | ppf2_quadrature, the filter alone (schematic) | within 0.3 deg | +0.041 | +0.012 | -0.159 | +0.049 | schematic |
 | wake_all_high, all four gates high together | at most 0 ns | 0.00 | 0.00 | 0.00 | 0.00 | extracted core |
-| sleep_current, 200 ns after EN falls | at most 2 uA | 0.026 | 0.003 | 0.037 | 1.387 | extracted core |
+| sleep_current, 200 ns after EN falls | at most 2 uA | 0.026 | 0.003 | 0.036 | 1.387 | extracted core |
 
 phase_band_mismatch, the quadrature error of 20 fixed-seed mismatch samples
 at tt against mean +/- 3 sigma within 3 deg, from the same run:
 
 | LO | Samples | Mean (deg) | Sigma (deg) | Mean +/- 3 sigma (deg) | abs(mean) + 3.78 sigma (deg) |
 |---|---|---|---|---|---|
-| 2.40 GHz | 20 | -1.88 | 0.64 | -3.79 to +0.03 | 4.29 |
-| 2.44 GHz | 20 | -1.89 | 0.65 | -3.86 to +0.07 | 4.37 |
-| 2.48 GHz | 20 | -1.90 | 0.67 | -3.91 to +0.10 | 4.43 |
+| 2.40 GHz | 20 | -1.39 | 0.55 | -3.04 to +0.26 | 3.47 |
+| 2.44 GHz | 20 | -1.35 | 0.56 | -3.03 to +0.32 | 3.46 |
+| 2.48 GHz | 20 | -1.32 | 0.56 | -3.01 to +0.37 | 3.45 |
 
-Four rows are not met, and each stands in signoff/pending with its reason.
-phase_band_mismatch misses after three recorded attempts (doc/mismatch.rst).
-wake_time misses at ss_hot only, where the extracted core wakes far slower
-than the schematic (doc/failures/lo-driver-wake.md). At 0.3 V LO EMF the
-drawn drivers do not switch at ss_cold and ss_hot, so phase_lo_range and
-gate_swing_lo_range fail there (doc/failures/lo-driver-low-input.md).
-model_agreement and model_irr_yield wait for the model. The gate swing
-exceeds vdd because the gates ring a little below ground and above the
-supply.
+One row of the specification is not met on transistors, and stands in
+signoff/pending with its reason: phase_band_mismatch, after three recorded
+attempts (doc/mismatch.rst). model_agreement and model_irr_yield wait for
+the model. The gate swing exceeds vdd because the gates ring a little below
+ground and above the supply.
+
+The whole CI run took 56 minutes on 8 cores and 404 CPU-minutes (`.ci/run`
+timed with `/usr/bin/time`), 53 minutes of it in the rows of
+signoff/iq_downmixer.toml; the target of about 30 minutes and 200
+CPU-minutes stands in signoff/pending (benches/README.md gives each bench's
+CPU time).
 
 ## Ports
 

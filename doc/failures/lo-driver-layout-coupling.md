@@ -141,4 +141,8 @@ a 1 ps step and 147 CPU-s with 2 ps, which moved phase_error_deg from -1.82017
 to -1.81907 deg, so the bench now steps at 2 ps. Without the 160 dummies, in a
 copy of the netlist, the run took 113 CPU-s with the same figure. The time
 follows the count of MOS instances, and the extraction gives one for each
-finger: 836 against the schematic's 328.
+finger: 836 against the schematic's 328. From commit 4a46f19 both configurations sign
+off Magic's netlist with each schematic device's fingers joined into one
+transistor (layout/join_fingers.py, doc/mismatch.rst), 328 instances, and
+the core bench reads -1.76 to +1.73 deg over the corners in the CI run of
+that commit.

@@ -39,6 +39,7 @@ smallest gate swing is 1.13 of vdd at ss_cold and 1.08 at ss_hot, and the
 quadrature error at 0.3 V EMF is +1.07 to +1.56 deg at ss_cold and +1.53 to
 +2.22 deg at ss_hot (`signoff sim signoff/iq_downmixer.toml phase_range
 --corner ss_cold,ss_hot --samples 0`, working tree of this change). Both
-rows hold at tt and ff_hot too (the same command at those corners), and
-have left signoff/pending.
+rows hold at tt and ff_hot too (the same command at those corners), the CI
+run of commit 4a46f19 read the same figures, and both rows have left
+signoff/pending.
 

@@ -108,6 +108,7 @@ netlist of layout/join_fingers.py, which joins each schematic device's
 fingers back into one transistor, the wake bench reads 78.7, 87.8, 117.7
 and 50.3 ns at tt, ss_cold, ss_hot and ff_hot, the worse of the two wakes
 at each, with no time of all four gates high (`signoff sim
-signoff/iq_downmixer.toml wake --samples 0`, working tree of this change).
-wake_time has left signoff/pending.
+signoff/iq_downmixer.toml wake --samples 0`, working tree of this change;
+the CI run of commit 4a46f19 read the same). wake_time has left
+signoff/pending.
 
