@@ -47,7 +47,12 @@ shorted dummies 121 and Magic's whole netlist 152 (copies of the CI deck of
 commit bef778d, doc/mismatch.rst). The whole CI run of commit 4a46f19 took
 56 minutes on 8 cores and 404 CPU-minutes, half of it in the twelve irr
 runs, against the target of about 30 minutes and 200 CPU-minutes
-(signoff/pending). Two ways to shorten the irr run were tried at ss_hot and
-2.48 GHz and left out: a 10 ps step limit gave 32.94 against 33.09 dB of
-image rejection and was no faster under load (35655 against 40162 points),
-because the edges set the step.
+(signoff/pending). Two ways to shorten the irr run were tried on copies of
+its decks with the netlist of commit 4a46f19, and left out. A 10 ps step limit at ss_hot and 2.48 GHz
+gave 32.94 against 33.09 dB of image rejection and was no faster under load
+(35655 against 40162 points), because the edges set the step. reltol =
+1e-3 in place of 1e-4 gave 33.09 against 33.09 dB in 565 against 620 CPU-s
+at ss_hot and 2.48 GHz, and 33.62 against 33.56 dB in 606 against 1051 CPU-s
+at tt and 2.44 GHz; on its own it would leave the CI run well above 200
+CPU-minutes, and it moves every figure, the phase_band_mismatch bound among
+them, which misses by only 0.01 to 0.04 deg.
