@@ -68,11 +68,12 @@ The two netlists differ in one more way. The kit gives a transistor's outer
 fringe capacitance as cfrw = 2e-16/ng (NMOS) and 1e-16/ng (PMOS) in its
 sg13g2_moslv_parm.lib, so a finger simulated as a one-finger device carries
 the fringe of an isolated device, and ng fingers joined into one device carry
-1/ng of it each. One PMOS of two 0.5 um fingers (l = 0.2 um) and the same two
-fingers as separate devices draw the same DC current to ten digits, and
-their drain currents at 2.44 GHz differ by 0.56 deg in phase; with the /ng
-taken out of a copy of the kit's parameters they agree to ten digits
-(/work/runs/speed/nf, decks nf2.sp and nf3.sp of this session, not kept).
+1/ng of it each. In benches/fingers.sp, one PMOS of two 0.5 um fingers
+(l = 0.2 um) and the same two fingers as separate devices draw the same DC
+current to ten digits, and their drain currents at 2.44 GHz differ by
+0.56 deg in phase (0.45 deg for an NMOS of two 1.5 um fingers). With the /ng
+taken out of a copy of the kit's parameter file, kept outside the project,
+the same deck gave the two forms the same phase to ten digits.
 The joined netlist gives each schematic device the fringe that the kit gives
 it in a schematic run. The layout draws repeated units as longer rows of
 fingers, which the kit would model with a larger ng and less fringe still,

@@ -40,6 +40,7 @@ is the same bench on Magic's netlist before the join (commits 0657c08 to
 | core | lo_core with switch gate loads | one transient of 20 ns | 2 ps | not timed | 42 to 54 s | 147 s at tt | 30 s (1 ps) | 12 in signoff/lo_core.toml |
 | buffer | bias_enable, lo_buffer, ppf2 | four transients of 16 LO periods (three LO levels, then power-down) | period/256 | schematic only | not run in CI | schematic only | 10 s | block bench |
 | mixer | iq_mixer with ideal gates | three transients of 260 ns (wanted, image, RF off) | 5 ps | schematic only | not run in CI | schematic only | 71 s | block bench |
+| fingers | one PMOS and one NMOS of two fingers, joined and apart | .op, then .ac at 2.44 GHz | | under 1 s | not run in CI | | | one-time check of the kit's fringe scaling (doc/mismatch.rst) |
 
 The time of a run follows the count of MOS instances: on one phase run at tt
 and 2.44 GHz the joined netlist took 54 CPU-s, Magic's netlist without its
