@@ -14,7 +14,7 @@ layout/join_fingers.py; doc/mismatch.rst says why). It holds 328 MOS
 instances, where Magic's own netlist holds 836, one for each of the 676
 driver fingers and 160 shorted dummies.
 
-Three columns give the time of one ngspice run. "CPU, joined" is user plus
+Four columns give the time of one ngspice run. "CPU, joined" is user plus
 system seconds of `signoff sim signoff/iq_downmixer.toml BENCH --corner ss_hot
 --at f_lo=2.48e9 --samples 0`, timed whole with `/usr/bin/time` on the working
 trees that led to commit 4a46f19 while other runs shared the machine (the
