@@ -5,9 +5,9 @@ Magic extracts every gate finger as a transistor of its own: the drawn core's
 schematic holds 328. Each instance costs ngspice about as much as a whole
 device, and the kit's models draw their mismatch (dL, dW, delvto, factuo)
 once an instance, so the finger-by-finger netlist draws dL and dW about
-twice as often as the schematic does. Magic also gives a finger that shares
-its source with a neighbour as = 0, and the kit's model then replaces that
-finger's as, ad, ps and pd with its own formula for an unshared device.
+twice as often as the schematic does. The kit also gives a transistor's
+outer fringe capacitance as cfrw/ng, so a finger simulated as a device of
+its own carries the fringe of an isolated one-finger device.
 
 This script writes the netlist that signoff/iq_downmixer.toml and
 signoff/lo_core.toml sign off (their `extracted` key). It reads Magic's
@@ -20,10 +20,10 @@ extraction as `signoff extract` writes it and the schematic of lo_core, and:
   finger counts agree writes one transistor for each schematic device, with
   its finger count and its share of the group's extracted areas and
   perimeters, each taken on its own net (Magic's drain of a finger may be
-  the schematic's source),
-  so the kit draws its mismatch once for each schematic device, as it does
-  in a schematic run (the layout draws repeated units side by side in shared
-  rows of fingers, so no drawn boundary marks one unit's fingers);
+  the schematic's source), so the kit draws its mismatch once for each
+  schematic device, as it does in a schematic run (the layout draws repeated
+  units side by side in shared rows of fingers, so no drawn boundary marks
+  one unit's fingers);
 - keeps every other finger as Magic extracted it, so that a drawing that
   differs from the schematic still reaches the simulation and LVS as drawn.
 
@@ -194,7 +194,7 @@ def join(extracted_path, schematic_path):
                 dummies += 1
                 continue
             key, fingers = mos_key(terminals, model, parameters)
-            missing = [name for name in GEOMETRY + ("w", "l") if name not in parameters]
+            missing = [name for name in GEOMETRY if name not in parameters]
             if missing:
                 raise JoinError(f"{instance} has no {', '.join(missing)}")
             geometry = {name: number(parameters[name]) for name in GEOMETRY}
@@ -220,16 +220,20 @@ def join(extracted_path, schematic_path):
             unmatched += len(fingers_found)
             continue
         (_, gate, bulk, model, length_pm, width_pm) = key
+        # the group's area and perimeter on each of its two diffusion nets
+        on_net = {}
+        for _, _, sides in fingers_found:
+            for net, (area, perimeter) in sides.items():
+                total_area, total_perimeter = on_net.get(net, (0.0, 0.0))
+                on_net[net] = (total_area + area, total_perimeter + perimeter)
         for instance, terminals, fingers in devices:
             share = fingers / total
             drain, _, source, _ = terminals
-            sums = {"ad": sum(sides[drain][0] for _, _, sides in fingers_found),
-                    "pd": sum(sides[drain][1] for _, _, sides in fingers_found),
-                    "as": sum(sides[source][0] for _, _, sides in fingers_found),
-                    "ps": sum(sides[source][1] for _, _, sides in fingers_found)}
-            name = "Xj" + re.sub(r"[^a-z0-9_]", "_", "_".join((terminals[1], instance.lower())))
+            sums = {"ad": on_net[drain][0], "pd": on_net[drain][1],
+                    "as": on_net[source][0], "ps": on_net[source][1]}
+            label = "Xj" + re.sub(r"[^a-z0-9_]", "_", "_".join((terminals[1], instance.lower())))
             transistors.append(
-                f"{name}_{len(transistors)} {drain} {gate} {source} {bulk} {model} "
+                f"{label}_{len(transistors)} {drain} {gate} {source} {bulk} {model} "
                 f"w={spice(width_pm * fingers * 1e-12)} l={spice(length_pm * 1e-12)} ng={fingers} "
                 + " ".join(f"{name}={spice(sums[name] * share)}" for name in GEOMETRY)
                 + " pre_layout=0")
