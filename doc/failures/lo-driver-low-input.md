@@ -23,7 +23,8 @@ longer reaches full swing from a third less input.
 
 Not made. More gain ahead of the first inverter, or less capacitance on the
 gain stages' nodes, is needed at the slow corners; both cost power, which
-stands at 12.99 mW against 13 mW at tt. Both rows stand in signoff/pending.
+stood at 12.99 mW against 13 mW at tt. Both rows stood in signoff/pending
+until the cause below was found; no circuit change was needed.
 
 ## Cause found later
 
