@@ -7,7 +7,7 @@ export PYTHON_EXE
 KLAYOUT_PYTHON ?= $(PYTHON_EXE)
 CONFIG := signoff/iq_downmixer.toml
 
-.PHONY: all venv tables test irr-tt signoff crossings mismatch-split pending clean gds pex rules layout-plot
+.PHONY: all venv tables test irr-tt signoff crossings mismatch-split pending clean gds pex rules layout-plot plots
 
 all: tables test
 
@@ -66,6 +66,16 @@ rules:
 
 layout-plot: gds
 	$(KLAYOUT_PYTHON) layout/plot.py build/gds/lo_core.gds doc/plots/lo_core_layout.png
+
+# The datasheet's tables and plots, from the run folders of both
+# configurations; RUN_NAME names the run in the datasheet, for example
+# make plots RUN_NAME="CI run of commit abc1234".
+RUN ?= build/signoff/iq_downmixer
+CORE_RUN ?= build/signoff/lo_core
+RUN_NAME ?=
+
+plots: venv
+	$(PYTHON) -m polyphase.plots $(RUN) --core-run $(CORE_RUN) --run-name "$(RUN_NAME)"
 
 # One-time attribution of the core's quadrature spread to its device groups:
 # 20 mismatch samples of the core bench at tt for each group alone, on copies
