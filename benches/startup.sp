@@ -10,9 +10,11 @@ vref vref 0 pwl(0 0 {t_ramp} {vdd})
 ven en_drive vdd 0
 
 .save v(x1.lo0) v(x1.lo90) v(x1.lo180) v(x1.lo270)
-* A 10 ps step limit moved startup_ns by 0.4 ns against 2 ps at ss_hot on
-* the schematic.
-.tran 10p 352n
+* Looser than the other benches: with reltol 1e-3 and a 40 ps step limit
+* startup_ns at ss_hot moved by 1.6 ns against reltol 1e-4 and 10 ps, in 288
+* against 696 CPU-s.
+.options reltol=1e-3
+.tran 10p 352n 0 40p
 
 .control
 set num_threads=1

@@ -15,9 +15,11 @@ ven en_drive 0 pwl(0 0 {t_wake} 0 {t_wake+100p} {vdd} {t_sleep} {vdd} {t_sleep+1
 + {t_rewake} 0 {t_rewake+100p} {vdd})
 
 .save v(x1.lo0) v(x1.lo90) v(x1.lo180) v(x1.lo270) i(vdd)
-* A 10 ps step limit gave the 2 ps figures within 0.01 ns at ss_hot on the
-* schematic, in 494 against 819 CPU-s at 4 ps: the edges set the step.
-.tran 10p {t_stop}
+* Looser than the other benches: with reltol 1e-3 and a 40 ps step limit
+* the wake figures at ss_hot moved by 1.4 ns against reltol 1e-4 and 10 ps,
+* in 352 against 877 CPU-s.
+.options reltol=1e-3
+.tran 10p {t_stop} 0 40p
 
 .control
 set num_threads=1

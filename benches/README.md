@@ -18,7 +18,8 @@ Four columns give the time of one ngspice run. "CPU, joined" is user plus
 system seconds of `signoff sim signoff/iq_downmixer.toml BENCH --corner ss_hot
 --at f_lo=2.48e9 --samples 0`, timed whole with `/usr/bin/time` on the working
 trees that led to commit 4a46f19 while other runs shared the machine (the
-wake bench has no --at). "Wall in CI" is
+wake bench has no --at); for wake and startup it is ngspice on copies of
+their decks at ss_hot, as their tolerances were set (Run time, below). "Wall in CI" is
 the span of each run in the CI run of commit 4a46f19 (`.ci/run` on a clean
 clone, from the times its run folders were written), with eight runs sharing
 eight cores, from the fastest corner to the slowest. "CPU, finger by finger"
@@ -31,8 +32,8 @@ is the same bench on Magic's netlist before the join (commits 0657c08 to
 | irr | whole circuit | two transients of 280 ns (80 ns settling, one 200 ns IF period recorded) | 5 ps | 620 s | 674 to 1280 s | over 1800 s at ss_hot | 231 s | 12 |
 | phase | whole circuit | 80 LO periods, the last 8 recorded | 4 ps | 49 s | 46 to 84 s | 139 s at ss_hot | 29 s | 72 (60 of them mismatch samples at tt) |
 | phase_range | whole circuit | as phase, at 0.3 and 0.6 V LO EMF | 4 ps | as phase | 44 to 80 s | as phase | 29 s | 16 |
-| wake | whole circuit | 672 ns: wake, 210 ns of sleep, wake again, recorded 210 ns | 10 ps | 571 s | 653 to 1113 s | 1283 s at ss_hot, 2547 s at ff_hot | 220 s (252 ns, 2 ps) | 4 |
-| startup | whole circuit | 352 ns, supply ramp of 50 ns | 10 ps | not timed | 509 to 844 s | not timed | 311 s (2 ps) | 4 |
+| wake | whole circuit | 672 ns: wake, 210 ns of sleep, wake again, recorded 210 ns | 40 ps, reltol 1e-3 | 352 s (877 s at 10 ps and reltol 1e-4) | 653 to 1113 s | 1283 s at ss_hot, 2547 s at ff_hot | 220 s (252 ns, 2 ps) | 4 |
+| startup | whole circuit | 352 ns, supply ramp of 50 ns | 40 ps, reltol 1e-3 | 288 s (696 s at 10 ps and reltol 1e-4) | 509 to 844 s | not timed | 311 s (2 ps) | 4 |
 | pdown | whole circuit | 12 ns, averaged over 24 LO periods | 5 ps | not timed | 14 to 16 s | 40 s | 4.7 s | 4 |
 | power | whole circuit | 18.1 ns, averaged over 24 LO periods | 2 ps | not timed | 58 s (tt) | 128 s at tt | 17.8 s (tt) | 1 |
 | loop | four lo_driver copies | .ac, 10 kHz to 100 GHz at 40 points a decade | | schematic only | 1 to 2 s | schematic only | 0.6 s | 4 |
@@ -42,18 +43,46 @@ is the same bench on Magic's netlist before the join (commits 0657c08 to
 | mixer | iq_mixer with ideal gates | three transients of 260 ns (wanted, image, RF off) | 5 ps | schematic only | not run in CI | schematic only | 71 s | block bench |
 | fingers | one PMOS and one NMOS of two fingers, joined and apart | .op, then .ac at 2.44 GHz | | under 1 s | not run in CI | | | one-time check of the kit's fringe scaling (doc/mismatch.rst) |
 
+## Run time
+
 The time of a run follows the count of MOS instances: on one phase run at tt
 and 2.44 GHz the joined netlist took 54 CPU-s, Magic's netlist without its
 shorted dummies 121 and Magic's whole netlist 152 (copies of the CI deck of
-commit bef778d, doc/mismatch.rst). The whole CI run of commit 4a46f19 took
-56 minutes on 8 cores and 404 CPU-minutes, half of it in the twelve irr
-runs, against the target of about 30 minutes and 200 CPU-minutes
-(signoff/pending). Two ways to shorten the irr run were tried on copies of
-its decks with the netlist of commit 4a46f19, and left out. A 10 ps step limit at ss_hot and 2.48 GHz
-gave 32.94 against 33.09 dB of image rejection and was no faster under load
-(35655 against 40162 points), because the edges set the step. reltol =
-1e-3 in place of 1e-4 gave 33.09 against 33.09 dB in 565 against 620 CPU-s
-at ss_hot and 2.48 GHz, and 33.62 against 33.56 dB in 606 against 1051 CPU-s
-at tt and 2.44 GHz; on its own it would leave the CI run well above 200
-CPU-minutes, and it moves every figure, the phase_band_mismatch bound among
-them, which misses by only 0.01 to 0.04 deg.
+commit bef778d, doc/mismatch.rst). Most of a run goes into the PSP model's
+evaluation of those instances (60% of the samples of `perf record` on a
+phase run at tt), at about three Newton iterations a time point, so a run
+costs what its time points cost. The sign-off stays above its target of
+about 30 minutes and 200 CPU-minutes on 8 cores (signoff/pending). Three
+attempts are recorded.
+
+1. Joining the extracted fingers into the schematic's devices (`make pex`)
+   took the CI run of commit 4a46f19 to 56 minutes and 404 CPU-minutes,
+   from over two hours. Half of it was the twelve irr runs.
+2. The wake and startup benches now run at reltol 1e-3 with a 40 ps step
+   limit, where every other bench keeps the configuration's 1e-4. Their
+   figures are settling times against a 3 deg window, and moved by at most
+   2.4 ns on copies of their decks (/usr/bin/time, with other runs on the
+   machine): wake_ns 77.6, 85.4, 119.1 and 50.1 ns at tt, ss_cold, ss_hot
+   and ff_hot against 78.7, 87.8, 117.7 and 50.3 ns in the CI run of commit
+   4a46f19, and startup_ns 61.6, 78.4, 88.7 and 54.1 ns against 62.4, 78.0,
+   87.1 and 53.7 ns, with no time with all four gates high. At ss_hot a
+   wake took 352 against 877 CPU-s and a start-up 288 against 696. The
+   40 ps limit alone changed nothing at reltol 1e-4 (83800 against 83632
+   points in the start-up), and reltol 1e-3 alone took the wake to 520 CPU-s.
+3. The same two settings were tried on the accuracy benches and left out.
+   At ss_hot and 2.48 GHz the irr bench's 5 ps limit sets every step (56010
+   points in 280 ns), so reltol 1e-3 gave the same 33.09 dB in the same
+   time, while a 10 ps limit gave 32.65 dB and 20 ps 32.37 dB. The phase
+   bench at ss_hot and 2.48 GHz read 2.000 deg at 4 ps and 2.069 at 8 ps.
+   At tt, where the edges set the step, reltol 1e-3 cut a phase run from 69
+   to 49 CPU-s and moved phase_error_deg by 0.004 deg, and an irr run from
+   1051 to 606 CPU-s (33.62 against 33.56 dB, commit 4a46f19's decks); it
+   was not taken, because it moves every accuracy figure, the
+   phase_band_mismatch bound among them, which misses by 0.01 to 0.04 deg.
+
+What remains is set by the rows and the design: the twelve irr runs need
+two 280 ns transients at 5 ps, the 60 mismatch samples need 80 LO periods
+each for the drivers' bias networks to settle (the quadrature error still
+moves by 0.05 deg between periods 48 and 72), and the drivers are 328
+instances because the kit draws a length offset once per instance
+(doc/mismatch.rst, Extraction and unit instances).
