@@ -11,6 +11,9 @@ vref vref 0 {vdd}
 ven en_drive 0 {vdd}
 
 .save v(rf_p) v(rf_n) v(if_ip) v(if_in) v(if_qp) v(if_qn) v(x1.xmixer.switch_p) v(x1.xmixer.switch_n)
+* filter outputs, gates and filter input, for the model bench
+.save v(x1.xcore.o0) v(x1.xcore.o90) v(x1.xcore.o180) v(x1.xcore.o270)
++ v(x1.lo0) v(x1.lo90) v(x1.lo180) v(x1.lo270) v(x1.lo_i_p) v(x1.lo_i_n)
 
 .control
 set num_threads=1
@@ -23,7 +26,18 @@ tran 1p 280n 80n 5p
 let f_rf = 0*time + f_rf_now
 let switch_p = v(x1.xmixer.switch_p)
 let switch_n = v(x1.xmixer.switch_n)
+let o0 = v(x1.xcore.o0)
+let o90 = v(x1.xcore.o90)
+let o180 = v(x1.xcore.o180)
+let o270 = v(x1.xcore.o270)
+let lo0 = v(x1.lo0)
+let lo90 = v(x1.lo90)
+let lo180 = v(x1.lo180)
+let lo270 = v(x1.lo270)
+let lo_i_p = v(x1.lo_i_p)
+let lo_i_n = v(x1.lo_i_n)
 wrdata irr_wanted.dat rf_p rf_n if_ip if_in if_qp if_qn switch_p switch_n f_rf
++ o0 o90 o180 o270 lo0 lo90 lo180 lo270 lo_i_p lo_i_n
 
 alterparam rf_side=-1
 reset
@@ -31,6 +45,17 @@ tran 1p 280n 80n 5p
 let f_rf = 0*time + f_rf_now
 let switch_p = v(x1.xmixer.switch_p)
 let switch_n = v(x1.xmixer.switch_n)
+let o0 = v(x1.xcore.o0)
+let o90 = v(x1.xcore.o90)
+let o180 = v(x1.xcore.o180)
+let o270 = v(x1.xcore.o270)
+let lo0 = v(x1.lo0)
+let lo90 = v(x1.lo90)
+let lo180 = v(x1.lo180)
+let lo270 = v(x1.lo270)
+let lo_i_p = v(x1.lo_i_p)
+let lo_i_n = v(x1.lo_i_n)
 wrdata irr_image.dat rf_p rf_n if_ip if_in if_qp if_qn switch_p switch_n f_rf
++ o0 o90 o180 o270 lo0 lo90 lo180 lo270 lo_i_p lo_i_n
 .endc
 .end
