@@ -18,8 +18,9 @@ Four columns give the time of one ngspice run. "CPU, joined" is user plus
 system seconds of `signoff sim signoff/iq_downmixer.toml BENCH --corner ss_hot
 --at f_lo=2.48e9 --samples 0`, timed whole with `/usr/bin/time` on the working
 trees that led to commit 4a46f19 while other runs shared the machine (the
-wake bench has no --at); for wake and startup it is ngspice on copies of
-their decks at ss_hot, as their tolerances were set (Run time, below). "Wall in CI" is
+wake bench has no --at); for irr, wake and startup it is ngspice on copies
+of their decks at ss_hot, with eight runs on the machine, as their
+tolerances were set (Run time, below). "Wall in CI" is
 the span of each run in the CI run of commit 4a46f19 (`.ci/run` on a clean
 clone, from the times its run folders were written), with eight runs sharing
 eight cores, from the fastest corner to the slowest. "CPU, finger by finger"
@@ -29,7 +30,7 @@ is the same bench on Magic's netlist before the join (commits 0657c08 to
 
 | Bench | Circuit | Simulated | Max step | CPU, joined | Wall in CI | CPU, finger by finger | CPU, schematic at 9685062 | Runs in a sign-off |
 |---|---|---|---|---|---|---|---|---|
-| irr | whole circuit | two transients of 280 ns (80 ns settling, one 200 ns IF period recorded) | 5 ps | 620 s | 674 to 1280 s | over 1800 s at ss_hot | 231 s | 12 |
+| irr | whole circuit | two transients of 280 ns (80 ns settling, one 200 ns IF period recorded) | 5 ps, reltol 1e-3 | 856 s (947 s at reltol 1e-4) | 674 to 1280 s | over 1800 s at ss_hot | 231 s | 12 |
 | phase | whole circuit | 80 LO periods, the last 8 recorded | 4 ps | 49 s | 46 to 84 s | 139 s at ss_hot | 29 s | 72 (60 of them mismatch samples at tt) |
 | phase_range | whole circuit | as phase, at 0.3 and 0.6 V LO EMF | 4 ps | as phase | 44 to 80 s | as phase | 29 s | 16 |
 | wake | whole circuit | 672 ns: wake, 210 ns of sleep, wake again, recorded 210 ns | 40 ps, reltol 1e-3 | 352 s (877 s at 10 ps and reltol 1e-4) | 653 to 1113 s | 1283 s at ss_hot, 2547 s at ff_hot | 220 s (252 ns, 2 ps) | 4 |
@@ -74,16 +75,18 @@ attempts are recorded.
    wake took 352 against 877 CPU-s and a start-up 288 against 696. The
    40 ps limit alone changed nothing at reltol 1e-4 (83800 against 83632
    points in the start-up), and reltol 1e-3 alone took the wake to 520 CPU-s.
-3. The same two settings were tried on the accuracy benches and left out.
-   At ss_hot and 2.48 GHz the irr bench's 5 ps limit sets every step (56010
-   points in 280 ns), so reltol 1e-3 gave the same 33.09 dB in the same
-   time, while a 10 ps limit gave 32.65 dB and 20 ps 32.37 dB. The phase
-   bench at ss_hot and 2.48 GHz read 2.000 deg at 4 ps and 2.069 at 8 ps.
-   At tt, where the edges set the step, reltol 1e-3 cut a phase run from 69
-   to 49 CPU-s and moved phase_error_deg by 0.004 deg, and an irr run from
-   1051 to 606 CPU-s (33.62 against 33.56 dB, commit 4a46f19's decks); it
-   was not taken, because it moves every accuracy figure, the
-   phase_band_mismatch bound among them, which misses by 0.01 to 0.04 deg.
+3. The same two settings were tried on the accuracy benches. At every
+   corner the irr bench's 5 ps limit sets every step (56010 points in two
+   280 ns transients), so a looser reltol only saves Newton iterations, and
+   the irr bench now runs at reltol 1e-3: at 2.44 GHz it read 40.43 against
+   40.33 dB at ss_cold in 796 against 1063 CPU-s (copies of the decks of
+   this commit, /usr/bin/time with other runs on the machine), and at
+   ss_hot and 2.48 GHz 33.09 dB either way. A longer step limit moved the
+   figure: 32.65 dB at 10 ps and 32.37 dB at 20 ps against 33.09 dB at ss_hot.
+   The phase bench keeps reltol 1e-4 and 4 ps: at ss_hot and 2.48 GHz it read
+   2.000 deg at 4 ps and 2.069 at 8 ps, and at tt reltol 1e-3 moved it by
+   0.004 deg, against a phase_band_mismatch bound that misses by 0.01 to 0.04
+   deg.
 
 What remains is set by the rows and the design: the twelve irr runs need
 two 280 ns transients at 5 ps, the 60 mismatch samples need 80 LO periods
