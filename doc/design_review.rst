@@ -53,16 +53,27 @@ from an extracted layout yet.
        error reaches the IF as k p with k of 1.3 to 1.4, and a model of the LO
        path alone reads image rejection 2 to 3 dB high.
      - blocks model_agreement
-     - The model will carry the shared-source switched network with the
-       switch resistance from a mixer run at the same corner.
-     - Not built yet: the model and its bench are listed in signoff/pending.
+     - The model carries the shared-source switched network, k = 1 +
+       (4/pi) Rs / (Rs + Rsw), with the switch's on resistance from the
+       model bench's port deck at the same corner and sample (70.9 to 75.4
+       ohm at tt, so k is about 1.53).
+     - tests/test_model.py: no source impedance gives k = 1, and 150 ohm
+       switches behind 50 ohm a side at 1.5 deg give 35.26 dB. Row
+       model_agreement at its two samples.
    * - 5
      - tt: leaving the buffer's third harmonic out of the model moves its image
        rejection by 3 to 4 dB.
      - blocks model_agreement
-     - The model will take the buffer's complex a3/a1 from a buffer run and
-       pass it through the cascade at f and 3f.
-     - Not built yet: listed with the model in signoff/pending.
+     - The model takes the complex a3/a1 at the filter input from the
+       whole-circuit run of the same sample, passes it through the loaded
+       cascade at f and 3f and the drivers' gain at 3f, and shifts the
+       limiters' crossings by it.
+     - tests/test_model.py: the crossing rule gives 0.362 deg at -50 dBc and
+       0.723 deg at -44 dBc, the kit's filter 0.335 and 0.669 deg. The model
+       bench prints model_irr_no_harmonic_db beside model_irr_db: 33.66
+       against 33.60 dB at tt, sample 1, because the drivers pass the
+       harmonic 19.7 dB down (``signoff sim signoff/iq_downmixer.toml model
+       --corner tt``, working tree of commit ee1eb5e).
    * - 6
      - tt, 1 pF coupling: gain at the switch nodes misses 0.6 to 1.9 dB lost
        between the RF pins and the switches.
@@ -139,9 +150,8 @@ Second review: the matched, drawn core
 
 A second reviewer read the specification, the plan for the driver redesign,
 the drawn core and the model, and the project as it had landed, and worked six
-cases through them. Cases R1 and R4 concern the model and come with it. The
-other four, and the mechanism that sets the drivers' spread, are kept here
-with the run or test that covers each.
+cases through them. They are kept here with the mechanism that sets the
+drivers' spread, each with the run or test that covers it.
 
 .. list-table::
    :header-rows: 1
@@ -152,6 +162,22 @@ with the run or test that covers each.
      - Severity
      - Fix
      - Test or run
+   * - R1
+     - tt, one seed: the model's transistor figure comes from the irr deck
+       and its driver skew from a driver-only deck at the same seed. ngspice
+       draws the kit's values in netlist order, so the two decks draw
+       different devices, and at 2.1 deg sigma the model sees another
+       sample by several dB.
+     - blocks model_agreement
+     - Every input that depends on the sample comes from the model bench's
+       own run of benches/irr.sp at that seed, assembled as signoff
+       assembles the irr bench, with the cells in the irr bench's order.
+       The irr deck writes the filter outputs, the gates and the filter
+       input for it.
+     - Row model_agreement: +0.35 and +1.48 dB at the two samples (model
+       bench, ``signoff sim signoff/iq_downmixer.toml model --corner tt``,
+       working tree of commit ee1eb5e). polyphase/model_bench.py checks the
+       cells' order at run time.
    * - R2
      - Once lo_core has its layout key, every bench simulates Magic's flat
        extraction. A circuit fault written in ip/ppf2.sp leaves the GDS and
@@ -159,11 +185,14 @@ with the run or test that covers each.
        run cannot probe the filter outputs unless they are labelled in the
        top cell.
      - blocks the circuit faults
-     - The circuit fault sits in bias_enable, which stays schematic, and
-       needs no build. The layout fault changes layout/lo_core.py and is
-       rebuilt with ``make gds``. Every port and the four filter outputs
-       o0 to o270 are labelled on metal in the top cell. The model's reader
-       of the extracted netlist comes with the model.
+     - One circuit fault sits in bias_enable, which stays schematic, and
+       needs no build. The other, the section 2 capacitors of the I outputs
+       fed from the wrong neighbouring phase, changes layout/lo_core.py and
+       ip/ppf2.sp together and is rebuilt with ``make pex``. The layout
+       fault changes layout/lo_core.py and is rebuilt with ``make gds``.
+       Every port and the four filter outputs o0 to o270 are labelled on
+       metal in the top cell. The model reads the filter from the simulated
+       netlist by connectivity.
      - The [[fault]] entries of signoff/iq_downmixer.toml (power_down_current)
        and signoff/lo_core.toml (lvs), run by CI. On a copy of commit
        0657c08 with the layout fault applied, ``signoff run
@@ -191,6 +220,20 @@ with the run or test that covers each.
        run at 2.48 GHz takes 49 CPU-seconds. Not met yet: the CI run of
        commit 4a46f19 took 56 minutes on 8 cores and 404 CPU-minutes
        (signoff/pending).
+   * - R4
+     - tt: if the model's draws vary only rsil and cap_cmim, its 5th
+       percentile comes out near 35 dB, while the drivers' spread puts the
+       transistors' own far lower, and a run without samples has no
+       mismatch models to measure that spread.
+     - misreports model_irr_yield and the datasheet's yield
+     - The yield row runs on two mismatch samples at tt. In each, the model
+       bench measures the drivers' random phase on 16 drivers of four
+       extracted cores and draws each driver's phase with that sigma, on
+       top of the kit's rsil and cap_cmim mismatch.
+     - tests/test_model.py: the draws widen as the drivers' sigma grows.
+       Stretch row model_irr_yield: 29.1 and 31.5 dB at the two samples,
+       with driver sigmas of 0.56 and 0.57 deg, against 32.7 dB with the
+       filter's spread alone (same runs as R1).
    * - R5
      - ss_cold, 2.48 GHz: raising the driver input from 57 to 70 mV through
        the buffer costs 1.8 dB more drive, while filter_hd3 has 0.4 dB of

@@ -326,3 +326,15 @@ def test_irr_draws_widen_with_driver_sigma(schematic):
 def test_bad_measured_inputs_fail(changes):
     with pytest.raises(model.ModelError):
         measured(**changes)
+
+
+def test_section_2_capacitors_on_the_wrong_phase_move_the_model():
+    # the miswiring of tests/faults/stage2_capacitor_wrong_phase.patch
+    wrong = SCHEMATIC.replace("xs2a m90 c2a", "xs2a m270 c2a").replace("xs2c m270 c2c", "xs2c m90 c2c")
+    assert wrong != SCHEMATIC
+    inputs = measured(source_ohm=118 - 52j, driver_ampm_deg_per_db=3.5)
+    right = model.predict(model.read_filter(SCHEMATIC), TT, inputs)
+    faulty = model.predict(model.read_filter(wrong), TT, inputs)
+    assert right["irr_db"] > 30
+    assert faulty["irr_db"] < 15
+    assert abs(faulty["filter_phase_error_deg"]) > 45
