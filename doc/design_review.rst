@@ -193,8 +193,10 @@ drivers' spread, each with the run or test that covers it.
        Every port and the four filter outputs o0 to o270 are labelled on
        metal in the top cell. The model reads the filter from the simulated
        netlist by connectivity.
-     - The [[fault]] entries of signoff/iq_downmixer.toml (power_down_current)
-       and signoff/lo_core.toml (lvs), run by CI. On a copy of commit
+     - The [[fault]] entries of signoff/iq_downmixer.toml (power_down_current,
+       and model_irr_nominal for the filter fault) and signoff/lo_core.toml
+       (lvs), run by CI; tests/test_model.py reads the filter from an
+       extracted-form netlist and from the filter fault's miswiring. On a copy of commit
        0657c08 with the layout fault applied, ``signoff run
        signoff/lo_core.toml --only lvs`` failed with 99 nets in the layout
        against 87 in the schematic.

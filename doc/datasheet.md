@@ -234,7 +234,7 @@ The model's draws vary the filter's rsil and cap_cmim by the kit's mismatch
 and each driver's phase by a normal draw, on top of the systematic terms of
 the same corner: the filter at the LO and at its third harmonic, the
 drivers' skew and AM-PM, and the mixer's shared-source network.
-**To be confirmed against the final model bench:** the drivers' random phase
-has the sigma of separately instanced drivers simulated in the same mismatch
-sample, and the draws leave out the buffer's and the mixer switches'
-mismatch.
+In each draw the kit's rsil and cap_cmim mismatch moves the filter, and each
+driver's phase takes a normal draw with the sigma of the 16 drivers of four
+extracted cores, simulated by the model bench in the same mismatch sample.
+The draws leave out the buffer's and the mixer switches' mismatch.
