@@ -19,6 +19,11 @@ remove the amplitude error that remains.
  EN, IBIAS ──► bias_enable ──► tail and driver bias, buffer gate bias, VCM_MIX, power-down lines
 ```
 
+The IP holds no synthesised logic: EN is a level, buffered by transistor
+inverters in bias_enable, so there is no logic bench, flow or timing to sign
+off. The datasheet (doc/datasheet.md) is written for the receiver's
+designers and gives every figure at each corner.
+
 ## Results
 
 ### The drawn core
@@ -128,7 +133,7 @@ Each of these commands sets up the Python environment (.venv, from
 requirements.txt) on a fresh machine and then does its job:
 
     make irr-tt     # draws and extracts lo_core, then image rejection and gain of the whole circuit at tt, 2.40 to 2.48 GHz
-    make test       # tests of the measurement, the mismatch split, the rule script and the finger join
+    make test       # tests of the measurement, the model and its bench, the datasheet's generator, the mismatch split, the rule script and the finger join
 
 CI (`.ci/run`) installs what is missing, builds the sizing tables, the
 GDS of lo_core and the netlist that both configurations sign off (`make
@@ -142,11 +147,11 @@ signoff/pending.
 |---|---|
 | ip/ | one hand-written subcircuit a cell: lo_buffer, ppf2, lo_driver, lo_core, iq_mixer, bias_enable, and the top level iq_downmixer |
 | benches/ | ngspice decks, one a bench; benches/README.md gives their length, step and CPU time |
-| polyphase/ | Python: the sizing tables (`make tables`), the measurement of image rejection, phase and settling, and the mismatch split (`make mismatch-split`) |
+| polyphase/ | Python: the sizing tables (`make tables`), the measurement of image rejection, phase and settling, the image-rejection model (model.py) and its command bench (model_bench.py), the datasheet's tables and plots (`make plots`), and the mismatch split (`make mismatch-split`) |
 | layout/ | the gdstk script of lo_core (`make gds`), the join of each schematic device's extracted fingers into the netlist signed off (`make pex`), the project's latch-up and wide-metal rule script (`make rules`) and the layout picture (`make layout-plot`) |
 | signoff/ | the sign-off configurations, the copies of the locked limits and the pending list |
-| tests/ | tests of the measurement, the mismatch split, the rule script and the finger join, the join's input netlists in tests/cases/, and the planted faults in tests/faults/ |
-| doc/ | the design review, the mismatch record, the crossing runs, notes on each design failure, and the plots |
+| tests/ | tests of the measurement, the model and its bench, the plots, the mismatch split, the rule script and the finger join, their inputs in tests/cases/, and the planted faults in tests/faults/ |
+| doc/ | the datasheet, the design review, the mismatch record, the crossing runs, notes on each design failure, and the plots |
 
 ## Sizing tables
 

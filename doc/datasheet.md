@@ -228,13 +228,14 @@ report: EN is a level, buffered by transistor inverters in bias_enable.
 The noise figure that the model bench prints, nf_est_db, is an estimate.
 ngspice has no periodic noise analysis and its devices are silent in a
 transient, so it comes from a .noise run of the mixer with its switches held
-in one LO phase.
+in one LO phase. It reads high: held still, the switches translate nothing,
+and at the 5 MHz of the IF the 8.5 pF RF coupling capacitors block most of
+the source's noise, so the source's share of the output noise is small.
 
-The model's draws vary the filter's rsil and cap_cmim by the kit's mismatch
-and each driver's phase by a normal draw, on top of the systematic terms of
-the same corner: the filter at the LO and at its third harmonic, the
-drivers' skew and AM-PM, and the mixer's shared-source network.
-In each draw the kit's rsil and cap_cmim mismatch moves the filter, and each
-driver's phase takes a normal draw with the sigma of the 16 drivers of four
-extracted cores, simulated by the model bench in the same mismatch sample.
-The draws leave out the buffer's and the mixer switches' mismatch.
+The model's draws sit on top of the systematic terms of the same corner:
+the filter at the LO and at its third harmonic, the drivers' skew and AM-PM,
+and the mixer's shared-source network. In each draw the kit's rsil and
+cap_cmim mismatch moves the filter, and each driver's phase takes a normal
+draw with the sigma of the 16 drivers of four extracted cores, simulated by
+the model bench in the same mismatch sample. The draws leave out the
+buffer's and the mixer switches' mismatch.
