@@ -186,9 +186,9 @@ drivers' spread, each with the run or test that covers it.
        top cell.
      - blocks the circuit faults
      - One circuit fault sits in bias_enable, which stays schematic, and
-       needs no build. The other, the section 2 capacitors of the I outputs
-       fed from the wrong neighbouring phase, changes layout/lo_core.py and
-       ip/ppf2.sp together and is rebuilt with ``make pex``. The layout
+       needs no build. The other, the filter's Q+ input tied to I- in place
+       of the common mode, changes layout/lo_core.py and ip/lo_core.sp
+       together and is rebuilt with ``make pex``. The layout
        fault changes layout/lo_core.py and is rebuilt with ``make gds``.
        Every port and the four filter outputs o0 to o270 are labelled on
        metal in the top cell. The model reads the filter from the simulated
@@ -196,7 +196,11 @@ drivers' spread, each with the run or test that covers it.
      - The [[fault]] entries of signoff/iq_downmixer.toml (power_down_current,
        and model_irr_nominal for the filter fault) and signoff/lo_core.toml
        (lvs), run by CI; tests/test_model.py reads the filter from an
-       extracted-form netlist and from the filter fault's miswiring. On a copy of commit
+       extracted-form netlist and from the filter fault's miswiring. A first
+       filter fault, section 2 capacitors fed from the wrong neighbouring
+       phase, left the I drivers too little to switch, so the model bench
+       stopped and signoff did not count the row as moved from pass to fail
+       (CI run of commit 8891979). On a copy of commit
        0657c08 with the layout fault applied, ``signoff run
        signoff/lo_core.toml --only lvs`` failed with 99 nets in the layout
        against 87 in the schematic.

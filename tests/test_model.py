@@ -328,13 +328,12 @@ def test_bad_measured_inputs_fail(changes):
         measured(**changes)
 
 
-def test_section_2_capacitors_on_the_wrong_phase_move_the_model():
-    # the miswiring of tests/faults/stage2_capacitor_wrong_phase.patch
-    wrong = SCHEMATIC.replace("xs2a m90 c2a", "xs2a m270 c2a").replace("xs2c m270 c2c", "xs2c m90 c2c")
+def test_q_input_on_i_n_moves_the_model():
+    # the miswiring of tests/faults/filter_q_input_on_i_n.patch
+    wrong = SCHEMATIC.replace(FILTER_LINE, "xfilter i_p i_n i_n cm o0 o90 o180 o270 vss ppf2")
     assert wrong != SCHEMATIC
     inputs = measured(source_ohm=118 - 52j, driver_ampm_deg_per_db=3.5)
     right = model.predict(model.read_filter(SCHEMATIC), TT, inputs)
     faulty = model.predict(model.read_filter(wrong), TT, inputs)
-    assert right["irr_db"] > 30
-    assert faulty["irr_db"] < 15
-    assert abs(faulty["filter_phase_error_deg"]) > 45
+    assert right["irr_db"] > 30 > faulty["irr_db"]
+    assert abs(faulty["filter_phase_error_deg"]) > 1
