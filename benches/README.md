@@ -42,11 +42,11 @@ is the same bench on Magic's netlist before the join (commits 0657c08 to
 | core | lo_core with switch gate loads | one transient of 20 ns | 2 ps | not timed | 42 to 54 s | 147 s at tt | 30 s (1 ps) | 12 in signoff/lo_core.toml |
 | buffer | bias_enable, lo_buffer, ppf2 | four transients of 16 LO periods (three LO levels, then power-down) | period/256 | schematic only | not run in CI | schematic only | 10 s | block bench |
 | mixer | iq_mixer with ideal gates | three transients of 260 ns (wanted, image, RF off) | 5 ps | schematic only | not run in CI | schematic only | 71 s | block bench |
-| model: irr | whole circuit at one mismatch sample, the irr bench's run at that seed | as irr | 5 ps | 1205 and 1308 s at tt, samples 1 and 2, beside model_drivers | not run in CI yet | | | 2 (model_agreement's and model_irr_yield's samples at tt) |
-| model: model_drivers | four lo_core copies with mixer loads, each fed by the buffer's Norton equivalent, two of them 1 dB below the nominal level and two 1 dB above | 48 LO periods, the last 4 recorded | 4 ps | 200 to 221 s at tt | not run in CI yet | | | 2 |
-| model: model_ports | bias_enable, lo_buffer, a schematic lo_driver into iq_mixer gates, iq_mixer | .op, then .ac at f_lo and 3 f_lo | | 1 s at tt | not run in CI yet | | | 2 |
-| model: model_noise | bias_enable, iq_mixer with its gates held where lo0 and lo90 are high | .noise at 5 MHz, with Sparse 1.3 in place of KLU | | under 1 s | not run in CI yet | | | 2 |
-| model: model_lo | whole circuit, for runs without a seed only | as phase | 4 ps | 62 s at tt | not run in CI | | | none (signoff sim with --samples 0) |
+| model: irr | whole circuit at one mismatch sample, the irr bench's run at that seed | as irr | 5 ps, reltol 1e-3 | 787 and 789 s at tt, samples 1 and 2 (the model bench's own count in the CI run of commit 8891979); 1205 and 1308 s at reltol 1e-4 | beside model_drivers | | | 2 (model_agreement's and model_irr_yield's samples at tt) |
+| model: model_drivers | four lo_core copies with mixer loads, each fed by the buffer's Norton equivalent, two of them 1 dB below the nominal level and two 1 dB above | 48 LO periods, the last 4 recorded | 4 ps | 219 to 244 s at tt (same run) | beside the irr deck | | | 3 (the two samples and model_irr_nominal) |
+| model: model_ports | bias_enable, lo_buffer, a schematic lo_driver into iq_mixer gates, iq_mixer | .op, then .ac at f_lo and 3 f_lo | | 1 s at tt (same run) | | | | 3 (the two samples and model_irr_nominal) |
+| model: model_noise | bias_enable, iq_mixer with its gates held where lo0 and lo90 are high | .noise at 5 MHz, with Sparse 1.3 in place of KLU | | under 1 s (same run) | | | | 3 (the two samples and model_irr_nominal) |
+| model: model_lo | whole circuit, for runs without a seed | as phase | 4 ps | 79 s at tt (same run) | | | | 1 (model_irr_nominal at tt) |
 | fingers | one PMOS and one NMOS of two fingers, joined and apart | .op, then .ac at 2.44 GHz | | under 1 s | not run in CI | | | one-time check of the kit's fringe scaling (doc/mismatch.rst) |
 
 ## Run time
