@@ -223,9 +223,12 @@ drivers' spread, each with the run or test that covers it.
        two hours. Both configurations now sign off the netlist of
        layout/join_fingers.py, which joins each schematic device's fingers
        into one transistor (328 instances, doc/mismatch.rst), and the same
-       run at 2.48 GHz takes 49 CPU-seconds. Not met yet: the CI run of
-       commit 4a46f19 took 56 minutes on 8 cores and 404 CPU-minutes
-       (signoff/pending).
+       run at 2.48 GHz takes 49 CPU-seconds. The CI run of commit 4a46f19
+       took 56 minutes on 8 cores and 404 CPU-minutes. The wake, start-up
+       and irr benches then took looser tolerances where their figures
+       allow it, and the model bench added its two mismatch samples: the
+       CI run of commit 2e07893 took 77 minutes on 8 cores and 510 CPU-minutes, where the CI run of commit 8891979 with the same benches took 57 minutes and 381 CPU-minutes on the same machine. Not met after three
+       recorded attempts (benches/README.md, Run time; signoff/pending).
    * - R4
      - tt: if the model's draws vary only rsil and cap_cmim, its 5th
        percentile comes out near 35 dB, while the drivers' spread puts the

@@ -28,7 +28,7 @@ designers and gives every figure at each corner.
 
 ### The drawn core
 
-The CI run of commit 4a46f19 on a clean clone (`.ci/run`, which runs
+The CI run of commit 2e07893 on a clean clone (`.ci/run`, which runs
 `signoff run signoff/lo_core.toml` whole) signs the drawn core off with
 SIGNOFF PASS: zero DRC errors in the kit's KLayout deck, an LVS match of
 440 devices and 11 ports, 1242 fF of extracted wiring, and the planted layout fault caught by
@@ -64,20 +64,23 @@ The figures below come from the same CI run (`signoff run
 signoff/iq_downmixer.toml` whole, verdict SIGNOFF OPEN), on the same joined
 extracted core with lo_buffer, iq_mixer and bias_enable on their schematics ("extracted
 core" in the last column). The ppf2 row runs on the filter's schematic alone
-and the loop row on four schematic drivers ("schematic"). Each figure is the
-worst over the LO frequencies and levels of its row at its corner.
+and the loop row on four schematic drivers ("schematic"), and the model rows
+come from polyphase/model.py fed by the model bench ("model"). Each figure is
+the worst over the LO frequencies and levels of its row at its corner.
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_hot | Netlist |
 |---|---|---|---|---|---|---|
 | irr_typical, image rejection | at least 30 dB, tt | 33.4 |  |  |  | extracted core |
-| irr_band, image rejection | at least 25 dB | 33.4 | 38.8 | 33.1 | 33.4 | extracted core |
-| gain_band, conversion gain from the RF pins | at least -6 dB | -3.26 | -2.98 | -2.86 | -3.61 | extracted core |
+| irr_band, image rejection | at least 25 dB | 33.4 | 38.7 | 33.1 | 33.4 | extracted core |
+| gain_band, conversion gain from the RF pins | at least -6 dB | -3.26 | -2.98 | -2.86 | -3.60 | extracted core |
 | phase_band, quadrature error at the gates | within 3 deg | -1.67 | +1.06 | +2.00 | -1.53 | extracted core |
-| wake_time, the worse of two wakes | at most 200 ns | 78.7 | 87.8 | 117.7 | 50.3 | extracted core |
+| wake_time, the worse of two wakes | at most 200 ns | 77.6 | 85.4 | 119.1 | 50.1 | extracted core |
 | power_down_current, LO driven | at most 2 uA | 0.025 | 0.001 | 0.030 | 1.493 | extracted core |
-| active_power, 2.44 GHz | at most 13 mW, tt | 12.501 |  |  |  | extracted core |
+| active_power, 2.44 GHz | at most 13 mW, tt | 12.50 |  |  |  | extracted core |
 | driver_loop_stability, phase margin | at least 60 deg | 78.9 | 81.3 | 82.2 | 76.5 | schematic |
-| startup, from a 50 ns supply ramp | at most 1000 ns | 62.4 | 78.0 | 87.1 | 53.7 | extracted core |
+| startup, from a 50 ns supply ramp | at most 1000 ns | 61.6 | 78.4 | 88.7 | 54.1 | extracted core |
+| model_agreement, model less transistors, two samples | within 2 dB, tt | +1.62 |  |  |  | model |
+| model_irr_yield (stretch), 5th percentile of the draws | at least 35 dB, tt | 29.1 |  |  |  | model |
 | phase_band_stretch (stretch) | within 1.5 deg | -1.67 | +1.06 | +2.00 | -1.53 | extracted core |
 | filter_hd3, third harmonic at the filter input | at most -50 dBc | -57.7 | -50.5 | -51.2 | -59.6 | extracted core |
 | gate_swing, smallest gate swing over vdd | at least 0.9 | 1.07 | 1.14 | 1.09 | 1.04 | extracted core |
@@ -86,6 +89,7 @@ worst over the LO frequencies and levels of its row at its corner.
 | ppf2_quadrature, the filter alone (schematic) | within 0.3 deg | +0.041 | +0.012 | -0.159 | +0.049 | schematic |
 | wake_all_high, all four gates high together | at most 0 ns | 0.00 | 0.00 | 0.00 | 0.00 | extracted core |
 | sleep_current, 200 ns after EN falls | at most 2 uA | 0.026 | 0.003 | 0.036 | 1.387 | extracted core |
+| model_irr_nominal, the model without mismatch | at least 30 dB, tt | 33.4 |  |  |  | model |
 
 phase_band_mismatch, the quadrature error of 20 fixed-seed mismatch samples
 at tt against mean +/- 3 sigma within 3 deg, from the same run:
@@ -98,15 +102,39 @@ at tt against mean +/- 3 sigma within 3 deg, from the same run:
 
 One row of the specification is not met on transistors, and stands in
 signoff/pending with its reason: phase_band_mismatch, after three recorded
-attempts (doc/mismatch.rst). model_agreement and model_irr_yield wait for
-the model. The gate swing exceeds vdd because the gates ring a little below
-ground and above the supply.
+attempts (doc/mismatch.rst). The gate swing exceeds vdd because the gates
+ring a little below ground and above the supply.
 
-The whole CI run took 56 minutes on 8 cores and 404 CPU-minutes (`.ci/run`
-timed with `/usr/bin/time`), 53 minutes of it in the rows of
-signoff/iq_downmixer.toml; the target of about 30 minutes and 200
-CPU-minutes stands in signoff/pending (benches/README.md gives each bench's
-CPU time).
+### The model
+
+polyphase/model.py predicts image rejection from the filter that it reads,
+by connectivity, out of the netlist that signoff simulates, with the kit's
+rsil and cap_cmim values, spread and mismatch read from the kit's files. The
+`model` bench feeds it from simulations at the same corner and sample: the
+buffer's source impedance and third harmonic, the drivers' input load, skew,
+AM-PM and random phase, and the mixer switches' on resistance. In the same
+run as above:
+
+| Figure | Sample 1 | Sample 2 | No mismatch |
+|---|---|---|---|
+| model image rejection (dB) | 33.60 | 39.77 | 33.38 |
+| transistors, irr deck at the same sample (dB) | 33.19 | 38.14 | |
+| irr_error_db, model less transistors (model_agreement, within 2 dB) | +0.40 | +1.62 | |
+| irr_p5_db, 5th percentile of 2000 draws (model_irr_yield, stretch, 35 dB) | 29.1 | 31.5 | 32.6 |
+| drivers' random phase, sigma of 16 drivers (deg) | 0.56 | 0.57 | |
+| nf_est_db, an estimate from .noise with the switches held (dB) | 22.3 | 22.3 | 22.3 |
+
+The noise figure is an estimate: ngspice has no periodic noise analysis, and
+in a .noise run with the switches held still the RF coupling capacitors
+block most of the source's noise at the IF, so it reads high. A planted fault
+that ties the filter's Q+ input to I- in the drawing and the schematic takes
+the model's image rejection at tt to 28.0 dB, below the project's own row
+model_irr_nominal, with the drivers still switching.
+
+The whole CI run took 77 minutes on 8 cores and 510 CPU-minutes, where the CI run of commit 8891979 with the same benches took 57 minutes and 381 CPU-minutes on the same machine (`.ci/run` timed with `/usr/bin/time`), against
+the target of about 30 minutes and 200 CPU-minutes; that target stands in
+signoff/pending after three recorded attempts (benches/README.md, Run time,
+with each bench's CPU time).
 
 ## Ports
 

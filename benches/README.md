@@ -21,7 +21,7 @@ trees that led to commit 4a46f19 while other runs shared the machine (the
 wake bench has no --at); for irr, wake and startup it is ngspice on copies
 of their decks at ss_hot, with eight runs on the machine, as their
 tolerances were set (Run time, below). "Wall in CI" is
-the span of each run in the CI run of commit 4a46f19 (`.ci/run` on a clean
+the span of each run in the CI run of commit 2e07893 (`.ci/run` on a clean
 clone, from the times its run folders were written), with eight runs sharing
 eight cores, from the fastest corner to the slowest. "CPU, finger by finger"
 is the same bench on Magic's netlist before the join (commits 0657c08 to
@@ -30,16 +30,16 @@ is the same bench on Magic's netlist before the join (commits 0657c08 to
 
 | Bench | Circuit | Simulated | Max step | CPU, joined | Wall in CI | CPU, finger by finger | CPU, schematic at 9685062 | Runs in a sign-off |
 |---|---|---|---|---|---|---|---|---|
-| irr | whole circuit | two transients of 280 ns (80 ns settling, one 200 ns IF period recorded) | 5 ps, reltol 1e-3 | 856 s (947 s at reltol 1e-4) | 674 to 1280 s | over 1800 s at ss_hot | 231 s | 12 |
-| phase | whole circuit | 80 LO periods, the last 8 recorded | 4 ps | 49 s | 46 to 84 s | 139 s at ss_hot | 29 s | 72 (60 of them mismatch samples at tt) |
-| phase_range | whole circuit | as phase, at 0.3 and 0.6 V LO EMF | 4 ps | as phase | 44 to 80 s | as phase | 29 s | 16 |
-| wake | whole circuit | 672 ns: wake, 210 ns of sleep, wake again, recorded 210 ns | 40 ps, reltol 1e-3 | 352 s (877 s at 10 ps and reltol 1e-4) | 653 to 1113 s | 1283 s at ss_hot, 2547 s at ff_hot | 220 s (252 ns, 2 ps) | 4 |
-| startup | whole circuit | 352 ns, supply ramp of 50 ns | 40 ps, reltol 1e-3 | 288 s (696 s at 10 ps and reltol 1e-4) | 509 to 844 s | not timed | 311 s (2 ps) | 4 |
-| pdown | whole circuit | 12 ns, averaged over 24 LO periods | 5 ps | not timed | 14 to 16 s | 40 s | 4.7 s | 4 |
-| power | whole circuit | 18.1 ns, averaged over 24 LO periods | 2 ps | not timed | 58 s (tt) | 128 s at tt | 17.8 s (tt) | 1 |
+| irr | whole circuit | two transients of 280 ns (80 ns settling, one 200 ns IF period recorded) | 5 ps, reltol 1e-3 | 856 s (947 s at reltol 1e-4) | 1018 to 1121 s | over 1800 s at ss_hot | 231 s | 12 |
+| phase | whole circuit | 80 LO periods, the last 8 recorded | 4 ps | 49 s | 70 to 130 s | 139 s at ss_hot | 29 s | 72 (60 of them mismatch samples at tt) |
+| phase_range | whole circuit | as phase, at 0.3 and 0.6 V LO EMF | 4 ps | as phase | 73 to 155 s | as phase | 29 s | 16 |
+| wake | whole circuit | 672 ns: wake, 210 ns of sleep, wake again, recorded 210 ns | 40 ps, reltol 1e-3 | 352 s (877 s at 10 ps and reltol 1e-4) | 413 to 816 s | 1283 s at ss_hot, 2547 s at ff_hot | 220 s (252 ns, 2 ps) | 4 |
+| startup | whole circuit | 352 ns, supply ramp of 50 ns | 40 ps, reltol 1e-3 | 288 s (696 s at 10 ps and reltol 1e-4) | 314 to 679 s | not timed | 311 s (2 ps) | 4 |
+| pdown | whole circuit | 12 ns, averaged over 24 LO periods | 5 ps | not timed | 21 to 27 s | 40 s | 4.7 s | 4 |
+| power | whole circuit | 18.1 ns, averaged over 24 LO periods | 2 ps | not timed | 80 s (tt) | 128 s at tt | 17.8 s (tt) | 1 |
 | loop | four lo_driver copies | .ac, 10 kHz to 100 GHz at 40 points a decade | | schematic only | 1 to 2 s | schematic only | 0.6 s | 4 |
 | ppf2 | ppf2 alone | .ac, three points over the band | | schematic only | under 1 s | schematic only | 0.8 s | 4 |
-| core | lo_core with switch gate loads | one transient of 20 ns | 2 ps | not timed | 42 to 54 s | 147 s at tt | 30 s (1 ps) | 12 in signoff/lo_core.toml |
+| core | lo_core with switch gate loads | one transient of 20 ns | 2 ps | not timed | 69 to 84 s | 147 s at tt | 30 s (1 ps) | 12 in signoff/lo_core.toml |
 | buffer | bias_enable, lo_buffer, ppf2 | four transients of 16 LO periods (three LO levels, then power-down) | period/256 | schematic only | not run in CI | schematic only | 10 s | block bench |
 | mixer | iq_mixer with ideal gates | three transients of 260 ns (wanted, image, RF off) | 5 ps | schematic only | not run in CI | schematic only | 71 s | block bench |
 | model: irr | whole circuit at one mismatch sample, the irr bench's run at that seed | as irr | 5 ps, reltol 1e-3 | 787 and 789 s at tt, samples 1 and 2 (the model bench's own count in the CI run of commit 8891979); 1205 and 1308 s at reltol 1e-4 | beside model_drivers | | | 2 (model_agreement's and model_irr_yield's samples at tt) |
