@@ -888,14 +888,20 @@ def predict(filter, corner, measured, values=None, harmonic=True, driver_phase_d
     }
 
 
-def irr_draws(filter, corner, measured, count, seed):
-    """Image rejection over count draws of rsil and cap_cmim mismatch and each driver's random phase."""
+def draws(filter, corner, measured, count, seed):
+    """Image rejection and quadrature error over count draws of rsil and cap_cmim mismatch and each driver's random phase."""
     if count < 1:
-        raise ModelError(f"irr_draws needs at least one draw, not {count}")
+        raise ModelError(f"the model's draws need at least one draw, not {count}")
     generator = np.random.default_rng(seed)
-    rejection = np.empty(count)
+    rejection, phase_error = np.empty(count), np.empty(count)
     for draw in range(count):
         values = passive_values(filter, corner, generator)
         phases = generator.normal(0.0, measured.driver_sigma_deg, 4) if measured.driver_sigma_deg else np.zeros(4)
-        rejection[draw] = predict(filter, corner, measured, values, driver_phase_deg=phases)["irr_db"]
-    return rejection
+        prediction = predict(filter, corner, measured, values, driver_phase_deg=phases)
+        rejection[draw], phase_error[draw] = prediction["irr_db"], prediction["phase_error_deg"]
+    return rejection, phase_error
+
+
+def irr_draws(filter, corner, measured, count, seed):
+    """Image rejection over count draws of rsil and cap_cmim mismatch and each driver's random phase."""
+    return draws(filter, corner, measured, count, seed)[0]

@@ -31,8 +31,6 @@ HIGH_COPIES = (3, 4)
 DRIVER_PERIODS = (44, 4)
 DRAWS = 2000
 DRAW_SEED = 1
-# the first draws, taken again through model.irr_draws
-DRAW_CHECK = 20
 DRAWS_FILE = "model_draws.csv"
 
 # The deck's own figures and the errors of an ngspice log.
@@ -318,19 +316,6 @@ def driver_statistics(record, frequency, start, stop, vdd, high=HIGH_COPIES, cop
     }
 
 
-def draws(filter_, corner, measured, count, seed):
-    """Image rejection and quadrature error of count mismatch draws, as model.irr_draws draws them."""
-    generator = np.random.default_rng(seed)
-    rejection, phase_error = np.empty(count), np.empty(count)
-    for draw in range(count):
-        values = model.passive_values(filter_, corner, generator)
-        sigma = measured.driver_sigma_deg
-        phases = generator.normal(0.0, sigma, 4) if sigma else np.zeros(4)
-        prediction = model.predict(filter_, corner, measured, values, driver_phase_deg=phases)
-        rejection[draw], phase_error[draw] = prediction["irr_db"], prediction["phase_error_deg"]
-    return rejection, phase_error
-
-
 NOISE_SOURCE = ("onoise_rrf_p", "onoise_rrf_n")
 NOISE_RHIGH = re.compile(r"^onoise_n\.xmixer\.xbias_[pn]\.nr1_body thermal noise$")
 
@@ -482,10 +467,7 @@ def run_bench(settings):
     # The draws take the drivers' random phase on top of the drivers deck's
     # mean skew, not on top of this sample's skew, which holds one such draw.
     systematic = dataclasses.replace(measured, driver_skew_deg=drivers["skew_deg"])
-    rejection, phase_error = draws(filter_, corner, systematic, DRAWS, DRAW_SEED)
-    first = np.asarray(model.irr_draws(filter_, corner, systematic, DRAW_CHECK, DRAW_SEED), dtype=float)
-    if not np.allclose(first, rejection[:DRAW_CHECK], rtol=0, atol=1e-9):
-        raise BenchError("the bench's draws are no longer model.irr_draws")
+    rejection, phase_error = model.draws(filter_, corner, systematic, DRAWS, DRAW_SEED)
     if not np.all(np.isfinite(rejection)):
         raise BenchError("a draw of the model gives no image rejection")
     with open(folder / DRAWS_FILE, "w") as handle:

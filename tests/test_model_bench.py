@@ -248,7 +248,7 @@ def test_draws_are_the_models():
     measured = model.Measured(f_lo=F_LO, source_ohm=120 - 50j, load_siemens=2.5e-4 + 5e-4j, buffer_a3=0.001j,
                               switch_ohm=75, driver_ampm_deg_per_db=3.5, driver_sigma_deg=0.6,
                               driver_skew_deg=(0.1, -0.2, 0.3, -0.2))
-    rejection, phase_error = model_bench.draws(schematic, corner, measured, 8, 5)
+    rejection, phase_error = model.draws(schematic, corner, measured, 8, 5)
     assert rejection == pytest.approx(model.irr_draws(schematic, corner, measured, 8, 5), abs=1e-9)
     assert np.ptp(phase_error) > 0.1
     # a larger error, a lower rejection
