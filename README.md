@@ -128,8 +128,9 @@ The noise figure is an estimate: ngspice has no periodic noise analysis, and
 in a .noise run with the switches held still the RF coupling capacitors
 block most of the source's noise at the IF, so it reads high. A planted fault
 that ties the filter's Q+ input to I- in the drawing and the schematic takes
-the model's image rejection at tt to 28.0 dB, below the project's own row
-model_irr_nominal, with the drivers still switching.
+the model's image rejection at tt to 28.0 dB (the fault's run in the same CI
+run, model), below the project's own row model_irr_nominal, with the drivers
+still switching.
 
 The whole CI run took 77 minutes on 8 cores and 510 CPU-minutes, where the CI run of commit 8891979 with the same benches took 57 minutes and 381 CPU-minutes on the same machine (`.ci/run` timed with `/usr/bin/time`), against
 the target of about 30 minutes and 200 CPU-minutes; that target stands in
