@@ -151,7 +151,8 @@ Second review: the matched, drawn core
 A second reviewer read the specification, the plan for the driver redesign,
 the drawn core and the model, and the project as it had landed, and worked six
 cases through them. They are kept here with the mechanism that sets the
-drivers' spread, each with the run or test that covers it.
+drivers' spread and a short-sleep case found after the core landed (S1),
+each with the run or test that covers it.
 
 .. list-table::
    :header-rows: 1
@@ -285,3 +286,9 @@ drivers' spread, each with the run or test that covers it.
        first inverter (doc/mismatch.rst, attempt 1).
      - ``make mismatch-split``; row phase_band_mismatch, which is still open
        (signoff/pending).
+   * - S1
+     - tt and ss_hot, EN low 15 ns: all four gates go high together early in
+       the next wake.
+     - all eight switches on
+     - None in the circuit. The datasheet asks for EN low at least 210 ns.
+     - Row wake_all_high, after a 210 ns sleep.

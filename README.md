@@ -87,7 +87,7 @@ the worst over the LO frequencies and levels of its row at its corner.
 | phase_lo_range, at 0.3 and 0.6 V LO EMF | within 3 deg | -1.67 | +1.56 | +2.22 | -1.73 | extracted core |
 | gate_swing_lo_range, at 0.3 and 0.6 V LO EMF | at least 0.9 | 1.07 | 1.13 | 1.08 | 1.04 | extracted core |
 | ppf2_quadrature, the filter alone (schematic) | within 0.3 deg | +0.041 | +0.012 | -0.159 | +0.049 | schematic |
-| wake_all_high, all four gates high together | at most 0 ns | 0.00 | 0.00 | 0.00 | 0.00 | extracted core |
+| wake_all_high, all four gates high together, two wakes, the second after a 210 ns sleep | at most 0 ns | 0.00 | 0.00 | 0.00 | 0.00 | extracted core |
 | sleep_current, 200 ns after EN falls | at most 2 uA | 0.026 | 0.003 | 0.036 | 1.387 | extracted core |
 | model_irr_nominal, the model without mismatch | at least 30 dB, tt | 33.4 |  |  |  | model |
 

@@ -65,9 +65,12 @@ inverters in bias_enable. When EN rises, the reference and its mirrors start,
 the buffer and the drivers bias up, and the four gates settle into full
 swing and quadrature within the wake_time row's limit. When EN falls, the
 drivers' power-down lines hold every driver node at a defined level first,
-and the bias follows about 2 ns later. Every wake therefore starts from the
-same state, and the four gates are never high together, which would turn on
-all eight switches at once (row wake_all_high). The supply current 200 ns
+and the bias follows about 2 ns later. After a sleep of at least 210 ns (the
+wake bench), a wake starts from the same state as one from a long sleep, and
+the four gates are never high together (row wake_all_high). Shorter sleeps
+fail this. After sleeps of 15 and 40 ns the four gates go high together early
+in the next wake, which turns on all eight switches at once, so keep EN low
+for at least 210 ns. The supply current 200 ns
 after EN falls is the row sleep_current; with EN held low and the LO still
 driven it is the row power_down_current.
 
@@ -297,7 +300,8 @@ late enable lines, about 2 ns behind the drivers' own, because going down
 together the stages kicked all four first-inverter inputs below their trip
 points and the four gates went high together. The drivers hold every stage
 output low and the first inverter's input high in power-down, so a wake
-after a short sleep starts from the same state as one after a long sleep.
+after a sleep of 210 ns starts from the same state as one after a long sleep.
+After a sleep of 15 ns it does not.
 The wake bench (benches/wake.sp) wakes the circuit, sleeps for 210 ns and
 wakes it again, and reports the worse wake as wake_time, the supply current
 200 ns into the sleep as sleep_current, and any time with all four gates
