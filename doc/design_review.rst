@@ -228,8 +228,11 @@ each with the run or test that covers it.
        took 56 minutes on 8 cores and 404 CPU-minutes. The wake, start-up
        and irr benches then took looser tolerances where their figures
        allow it, and the model bench added its two mismatch samples: the
-       CI run of commit 2e07893 took 77 minutes on 8 cores and 510 CPU-minutes, where the CI run of commit 8891979 with the same benches took 57 minutes and 381 CPU-minutes on the same machine. Not met after three
-       recorded attempts (benches/README.md, Run time; signoff/pending).
+       CI run of commit 2e07893 took 77 minutes on 8 cores and 510
+       CPU-minutes, and that of commit 7e127ca 118 minutes and 776
+       CPU-minutes on a machine that ran the same irr deck about 1.9 times
+       slower. Not met after three recorded attempts (benches/README.md, Run
+       time; signoff/pending).
    * - R4
      - tt: if the model's draws vary only rsil and cap_cmim, its 5th
        percentile comes out near 35 dB, while the drivers' spread puts the

@@ -28,7 +28,7 @@ designers and gives every figure at each corner.
 
 ### The drawn core
 
-The CI run of commit 2e07893 on a clean clone (`.ci/run`, which runs
+The CI run of commit 7e127ca on a clean clone (`.ci/run`, which runs
 `signoff run signoff/lo_core.toml` whole) signs the drawn core off with
 SIGNOFF PASS: zero DRC errors in the kit's KLayout deck, an LVS match of
 440 devices and 11 ports, 1242 fF of extracted wiring, and the planted layout fault caught by
@@ -132,10 +132,15 @@ the model's image rejection at tt to 28.0 dB (the fault's run in the same CI
 run, model), below the project's own row model_irr_nominal, with the drivers
 still switching.
 
-The whole CI run took 77 minutes on 8 cores and 510 CPU-minutes, where the CI run of commit 8891979 with the same benches took 57 minutes and 381 CPU-minutes on the same machine (`.ci/run` timed with `/usr/bin/time`), against
-the target of about 30 minutes and 200 CPU-minutes; that target stands in
-signoff/pending after three recorded attempts (benches/README.md, Run time,
-with each bench's CPU time).
+The whole CI run took 118 minutes on 8 cores and 776 CPU-minutes (`.ci/run`
+timed with `/usr/bin/time`), close to the two hours at which CI stops. The
+irr deck has not changed since commit 8891979, yet the model bench counted
+1501 CPU-s for it at tt sample 1 in this run against 787 CPU-s in the CI run
+of that commit, so this machine ran the same decks about 1.9 times slower.
+The CI run of commit 2e07893 took 77 minutes and 510 CPU-minutes, and that
+of commit 8891979 57 minutes and 381 CPU-minutes. The target of about
+30 minutes and 200 CPU-minutes stands in signoff/pending after three
+recorded attempts (benches/README.md, Run time, with each bench's CPU time).
 
 ## Ports
 
