@@ -68,7 +68,7 @@ drivers' power-down lines hold every driver node at a defined level first,
 and the bias follows about 2 ns later. After a sleep of at least 210 ns (the
 wake bench), a wake starts from the same state as one from a long sleep, and
 the four gates are never high together (row wake_all_high). Shorter sleeps
-fail this. After sleeps of 15 and 40 ns the four gates go high together early
+can fail this. After sleeps of 15 and 40 ns the four gates go high together early
 in the next wake, which turns on all eight switches at once, so keep EN low
 for at least 210 ns. The supply current 200 ns after EN falls is the row
 sleep_current; with EN held low and the LO still driven it is the row

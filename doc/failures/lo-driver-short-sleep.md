@@ -8,7 +8,8 @@ with EN low for 15 ns in place of 210 ns, drove all four gates high together
 early in the next wake at tt and ss_hot. With EN through a kit sg13g2_buf_2,
 a 15 ns sleep failed at tt, ss_cold, ss_hot and ff_hot, and a 40 ns sleep at
 ss_hot. An 80 ns sleep at ss_hot and a 220 ns sleep at every corner did not
-fail. wake_time held after the short sleep.
+fail. wake_time held after the short sleep. No bench of the project runs a
+sleep other than 210 ns.
 
 ## Cause
 
