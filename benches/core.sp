@@ -39,7 +39,7 @@ xswitch270a channel lo270 channel 0 sg13_lv_nmos w=16u l=0.13u ng=8
 xswitch270b channel lo270 channel 0 sg13_lv_nmos w=16u l=0.13u ng=8
 cwire270 lo270 0 15f
 
-.options method=gear reltol=1e-4
+.options method=trap reltol=1e-3
 .save v(vdd) v(frequency) v(i_p) v(i_n) v(xcore.o0) v(xcore.o90) v(xcore.o180) v(xcore.o270)
 + v(lo0) v(lo90) v(lo180) v(lo270) i(vcore)
 
@@ -47,13 +47,15 @@ cwire270 lo270 0 15f
 set num_threads=1
 
 * settle 20 ns from the operating point, then measure over five LO periods
-* A 2 ps step moved phase_error_deg by 0.001 deg against 1 ps on the
-* extracted core at tt and took 45% less time.
+* Trapezoidal integration at a 4 ps limit and reltol 1e-3 moved
+* phase_error_deg by 0.002 deg against trapezoidal 1 ps steps at reltol 1e-4
+* on the extracted core at tt and 2.40 GHz, where Gear at 2 ps and reltol
+* 1e-4 moved it by 0.001 deg, and took 64 CPU-s against 128.
 * One transient at the nominal level: core_phase_band reruns this deck at
 * every corner and LO frequency, and the LO range is held on the whole
 * circuit by the phase_range bench.
 let t_stop = 20e-9
-tran 2p $&t_stop 0 2p
+tran 4p $&t_stop 0 4p
 let period = 1/v(frequency)[0]
 let t_start = t_stop - 5*period
 let v_half = 0.5*v(vdd)[0]

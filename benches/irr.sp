@@ -15,19 +15,24 @@ ven en_drive 0 {vdd}
 .save v(x1.xcore.o0) v(x1.xcore.o90) v(x1.xcore.o180) v(x1.xcore.o270)
 + v(x1.lo0) v(x1.lo90) v(x1.lo180) v(x1.lo270) v(x1.lo_i_p) v(x1.lo_i_n)
 
-* The 5 ps limit sets every step at each corner, so reltol 1e-3 only saves
-* Newton iterations: a quarter of them, with image rejection within 0.1 dB
-* of reltol 1e-4 at ss_cold and ss_hot.
-.options reltol=1e-3
+* Trapezoidal integration at a 10 ps step limit and reltol 1e-3 (reason at
+* the first transient).
+.options reltol=1e-3 method=trap
 
 .control
 set num_threads=1
 set wr_vecnames
 
-* wanted tone above the LO, then the image below it
-* 80 ns of settling holds image rejection within 0.1 dB of a 250 ns settle at
-* ss_hot; the record is then exactly one IF period.
-tran 1p 280n 80n 5p
+* wanted tone above the LO, then the image below it, each settling for 60 ns
+* and then recorded for exactly one IF period
+* Against trapezoidal 5 ps steps, 10 ps moved image rejection by -0.14 dB at
+* ss_hot and 2.48 GHz and by +0.05 dB at tt and 2.40 GHz, and Gear at 5 ps
+* (the limit set every step) by -0.12 and +0.05 dB, in 1882 and 1613 CPU-s
+* against 1106 and 969; Gear at 2.5 ps read within 0.001 dB of trapezoidal
+* 5 ps at ss_hot.
+* At ss_hot, 60 ns of settling read within 0.006 dB of 160 ns and 40 ns
+* within 0.07 dB.
+tran 1p 260n 60n 10p
 let f_rf = 0*time + f_rf_now
 let switch_p = v(x1.xmixer.switch_p)
 let switch_n = v(x1.xmixer.switch_n)
@@ -46,7 +51,7 @@ wrdata irr_wanted.dat rf_p rf_n if_ip if_in if_qp if_qn switch_p switch_n f_rf
 
 alterparam rf_side=-1
 reset
-tran 1p 280n 80n 5p
+tran 1p 260n 60n 10p
 let f_rf = 0*time + f_rf_now
 let switch_p = v(x1.xmixer.switch_p)
 let switch_n = v(x1.xmixer.switch_n)

@@ -12,6 +12,9 @@ ven en_drive 0 {vdd}
 .save v(x1.xcore.o0) v(x1.xcore.o90) v(x1.xcore.o180) v(x1.xcore.o270)
 + v(x1.lo0) v(x1.lo90) v(x1.lo180) v(x1.lo270) v(x1.lo_i_p) v(x1.lo_i_n)
 
+* integration and step as the phase bench's, with the reason given there
+.options method=trap reltol=1e-3
+
 .control
 set num_threads=1
 set wr_vecnames
@@ -21,7 +24,7 @@ let period = 1/flo
 let t_start = 72*period
 let t_stop = 80*period
 let t_step = period/256
-tran $&t_step $&t_stop $&t_start 4p
+tran $&t_step $&t_stop $&t_start 5p
 
 let o0 = v(x1.xcore.o0)
 let o90 = v(x1.xcore.o90)

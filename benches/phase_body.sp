@@ -12,6 +12,9 @@ ven en_drive 0 {vdd}
 .save v(x1.lo0) v(x1.lo90) v(x1.lo180) v(x1.lo270) v(x1.lo_i_p) v(x1.lo_i_n)
 + v(x1.xcore.o0) v(x1.xcore.o90) v(x1.xcore.o180) v(x1.xcore.o270)
 
+* Trapezoidal integration; the reason is given at the transient.
+.options method=trap reltol=1e-3
+
 .control
 set num_threads=1
 set wr_vecnames
@@ -19,10 +22,13 @@ let period = 1/flo
 let t_start = 72*period
 let t_stop = 80*period
 let t_step = period/256
-* A 4 ps step moved phase_error_deg by 0.0006 deg and hd3_filter_dbc by
-* 0.003 dB against 2 ps on the extracted core at ss_hot, and took 139
-* CPU-s against 261.
-tran $&t_step $&t_stop $&t_start 4p
+* Trapezoidal integration at a 5 ps limit and reltol 1e-3. Against this
+* deck with trapezoidal steps of 3 ps at tt (2.40 GHz, no mismatch and
+* sample 1) and 2 ps at ss_hot (2.48 GHz), both at reltol 1e-4, it moved
+* phase_error_deg by 0.003, 0.003 and 0.008 deg and hd3_filter_dbc by at
+* most 0.03 dB; Gear at 4 ps and reltol 1e-4 moved them by 0.007, 0.011 and
+* 0.022 deg and 0.11 dB, in 171 to 196 CPU-s against 91 to 111.
+tran $&t_step $&t_stop $&t_start 5p
 
 let lo0 = v(x1.lo0)
 let lo90 = v(x1.lo90)

@@ -10,10 +10,12 @@ vref vref 0 pwl(0 0 {t_ramp} {vdd})
 ven en_drive vdd 0
 
 .save v(x1.lo0) v(x1.lo90) v(x1.lo180) v(x1.lo270)
-* Looser than the other benches: with reltol 1e-3 and a 40 ps step limit
-* startup_ns at ss_hot moved by 1.6 ns against reltol 1e-4 and 10 ps, in 288
-* against 696 CPU-s.
-.options reltol=1e-3
+* Looser than the other benches: reltol 1e-3, a 40 ps step limit and
+* trapezoidal integration. At ss_hot, with Gear, the first two moved
+* startup_ns by 1.6 ns against reltol 1e-4 and 10 ps, in 288 against 696
+* CPU-s; trapezoidal integration then read 86.7 against 88.7 ns, in 337
+* against 502 CPU-s (a slower machine).
+.options reltol=1e-3 method=trap
 .tran 10p 352n 0 40p
 
 .control

@@ -15,10 +15,12 @@ ven en_drive 0 pwl(0 0 {t_wake} 0 {t_wake+100p} {vdd} {t_sleep} {vdd} {t_sleep+1
 + {t_rewake} 0 {t_rewake+100p} {vdd})
 
 .save v(x1.lo0) v(x1.lo90) v(x1.lo180) v(x1.lo270) i(vdd)
-* Looser than the other benches: with reltol 1e-3 and a 40 ps step limit
-* the wake figures at ss_hot moved by 1.4 ns against reltol 1e-4 and 10 ps,
-* in 352 against 877 CPU-s.
-.options reltol=1e-3
+* Looser than the other benches: reltol 1e-3, a 40 ps step limit and
+* trapezoidal integration. At ss_hot, with Gear, the first two moved the wake
+* figures by 1.4 ns against reltol 1e-4 and 10 ps, in 352 against 877 CPU-s;
+* trapezoidal integration then read wake_ns 118.5 against 119.1 ns and
+* all_high_ns 0 with both, in 463 against 658 CPU-s (a slower machine).
+.options reltol=1e-3 method=trap
 .tran 10p {t_stop} 0 40p
 
 .control
