@@ -211,10 +211,11 @@ each with the run or test that covers it.
        and extraction, come to about 208 CPU-minutes before the extracted
        core slows the whole-circuit runs.
      - costs the CI budget
-     - The core bench runs one transient at the nominal level with a 2 ps
-       step. The faults aim at short benches (pdown) and at LVS. ``klu`` is in
-       both configurations' options, since the extracted filter's mesh of
-       coupling capacitors makes the default solver fill in.
+     - The core bench runs one transient at the nominal level, with
+       trapezoidal steps of 4 ps. The faults aim at short benches (pdown)
+       and at LVS. ``klu`` is in both configurations' options, since the
+       extracted filter's mesh of coupling capacitors makes the default
+       solver fill in.
      - benches/README.md. Magic's extraction holds 836 MOS instances, one
        per finger, and one extracted phase run at ss_hot took 235
        CPU-seconds against 89 on the schematic of the same driver
@@ -231,8 +232,11 @@ each with the run or test that covers it.
        CI run of commit 2e07893 took 77 minutes on 8 cores and 510
        CPU-minutes, and that of commit 7e127ca 118 minutes and 776
        CPU-minutes on a machine that ran the same irr deck about 1.9 times
-       slower. Not met after three recorded attempts (benches/README.md, Run
-       time; signoff/pending).
+       slower, too long for the machine that lands a stop. The transient
+       benches then took trapezoidal integration at about twice Gear's step,
+       and the CI run of commit ed12482 took 74 minutes and 490 CPU-minutes
+       on a machine about as slow. Not met after four recorded attempts
+       (benches/README.md, Run time; signoff/pending).
    * - R4
      - tt: if the model's draws vary only rsil and cap_cmim, its 5th
        percentile comes out near 35 dB, while the drivers' spread puts the

@@ -438,6 +438,10 @@ and sigma derived from them):
      - -3.01 to +0.37
      - 3.45
 
+The CI run of commit ed12482, whose benches integrate with the trapezoidal
+rule (benches/README.md, Run time, attempt 4), read -3.04 to +0.25 deg,
+-3.03 to +0.30 deg and -3.01 to +0.36 deg at the three frequencies.
+
 The nominal runs of the same command read -1.67, -1.62 and -1.58 deg; the
 mean of twenty samples sits 0.3 deg above them, more than its own
 uncertainty of about 0.12 deg. The row is still missed, by 0.01 to 0.04 deg

@@ -28,7 +28,7 @@ designers and gives every figure at each corner.
 
 ### The drawn core
 
-The CI run of commit 7e127ca on a clean clone (`.ci/run`, which runs
+The CI run of commit ed12482 on a clean clone (`.ci/run`, which runs
 `signoff run signoff/lo_core.toml` whole) signs the drawn core off with
 SIGNOFF PASS: zero DRC errors in the kit's KLayout deck, an LVS match of
 440 devices and 11 ports, 1242 fF of extracted wiring, and the planted layout fault caught by
@@ -39,7 +39,7 @@ every corner:
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_hot | Status |
 |---|---|---|---|---|---|---|
-| core_phase_band, extracted core, worst of 2.40 to 2.48 GHz | within 3 deg | -1.76 | +1.08 | +1.73 | -1.52 | met |
+| core_phase_band, extracted core, worst of 2.40 to 2.48 GHz | within 3 deg | -1.75 | +1.08 | +1.73 | -1.54 | met |
 | tie_distance (own rule, layout/rules.py) | at most 20 um | 2.9 | | | | met |
 | wide_metal_spacing (own rule, layout/rules.py) | at most 0 pairs | 0 | | | | met |
 
@@ -70,35 +70,35 @@ the worst over the LO frequencies and levels of its row at its corner.
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_hot | Netlist |
 |---|---|---|---|---|---|---|
-| irr_typical, image rejection | at least 30 dB, tt | 33.4 |  |  |  | extracted core |
-| irr_band, image rejection | at least 25 dB | 33.4 | 38.7 | 33.1 | 33.4 | extracted core |
-| gain_band, conversion gain from the RF pins | at least -6 dB | -3.26 | -2.98 | -2.86 | -3.60 | extracted core |
-| phase_band, quadrature error at the gates | within 3 deg | -1.67 | +1.06 | +2.00 | -1.53 | extracted core |
-| wake_time, the worse of two wakes | at most 200 ns | 77.6 | 85.4 | 119.1 | 50.1 | extracted core |
+| irr_typical, image rejection | at least 30 dB, tt | 33.3 |  |  |  | extracted core |
+| irr_band, image rejection | at least 25 dB | 33.3 | 38.7 | 33.1 | 33.6 | extracted core |
+| gain_band, conversion gain from the RF pins | at least -6 dB | -3.24 | -2.97 | -2.85 | -3.59 | extracted core |
+| phase_band, quadrature error at the gates | within 3 deg | -1.68 | +1.07 | +1.99 | -1.53 | extracted core |
+| wake_time, the worse of two wakes | at most 200 ns | 78.8 | 87.7 | 118.5 | 50.1 | extracted core |
 | power_down_current, LO driven | at most 2 uA | 0.025 | 0.001 | 0.030 | 1.493 | extracted core |
 | active_power, 2.44 GHz | at most 13 mW, tt | 12.50 |  |  |  | extracted core |
 | driver_loop_stability, phase margin | at least 60 deg | 78.9 | 81.3 | 82.2 | 76.5 | schematic |
-| startup, from a 50 ns supply ramp | at most 1000 ns | 61.6 | 78.4 | 88.7 | 54.1 | extracted core |
-| model_agreement, model less transistors, two samples | within 2 dB, tt | +1.62 |  |  |  | model |
+| startup, from a 50 ns supply ramp | at most 1000 ns | 62.8 | 77.6 | 86.7 | 53.7 | extracted core |
+| model_agreement, model less transistors, two samples | within 2 dB, tt | +1.80 |  |  |  | model |
 | model_irr_yield (stretch), 5th percentile of the draws | at least 35 dB, tt | 29.1 |  |  |  | model |
-| phase_band_stretch (stretch) | within 1.5 deg | -1.67 | +1.06 | +2.00 | -1.53 | extracted core |
-| filter_hd3, third harmonic at the filter input | at most -50 dBc | -57.7 | -50.5 | -51.2 | -59.6 | extracted core |
+| phase_band_stretch (stretch) | within 1.5 deg | -1.68 | +1.07 | +1.99 | -1.53 | extracted core |
+| filter_hd3, third harmonic at the filter input | at most -50 dBc | -57.8 | -50.5 | -51.2 | -59.3 | extracted core |
 | gate_swing, smallest gate swing over vdd | at least 0.9 | 1.07 | 1.14 | 1.09 | 1.04 | extracted core |
-| phase_lo_range, at 0.3 and 0.6 V LO EMF | within 3 deg | -1.67 | +1.56 | +2.22 | -1.73 | extracted core |
-| gate_swing_lo_range, at 0.3 and 0.6 V LO EMF | at least 0.9 | 1.07 | 1.13 | 1.08 | 1.04 | extracted core |
+| phase_lo_range, at 0.3 and 0.6 V LO EMF | within 3 deg | -1.67 | +1.57 | +2.21 | -1.74 | extracted core |
+| gate_swing_lo_range, at 0.3 and 0.6 V LO EMF | at least 0.9 | 1.07 | 1.13 | 1.09 | 1.04 | extracted core |
 | ppf2_quadrature, the filter alone (schematic) | within 0.3 deg | +0.041 | +0.012 | -0.159 | +0.049 | schematic |
 | wake_all_high, all four gates high together, two wakes, the second after a 210 ns sleep | at most 0 ns | 0.00 | 0.00 | 0.00 | 0.00 | extracted core |
-| sleep_current, 200 ns after EN falls | at most 2 uA | 0.026 | 0.003 | 0.036 | 1.387 | extracted core |
-| model_irr_nominal, the model without mismatch | at least 30 dB, tt | 33.4 |  |  |  | model |
+| sleep_current, 200 ns after EN falls | at most 2 uA | 0.003 | 0.011 | 0.032 | 1.398 | extracted core |
+| model_irr_nominal, the model without mismatch | at least 30 dB, tt | 33.3 |  |  |  | model |
 
 phase_band_mismatch, the quadrature error of 20 fixed-seed mismatch samples
 at tt against mean +/- 3 sigma within 3 deg, from the same run:
 
 | LO | Samples | Mean (deg) | Sigma (deg) | Mean +/- 3 sigma (deg) | abs(mean) + 3.78 sigma (deg) |
 |---|---|---|---|---|---|
-| 2.40 GHz | 20 | -1.39 | 0.55 | -3.04 to +0.26 | 3.47 |
-| 2.44 GHz | 20 | -1.35 | 0.56 | -3.03 to +0.32 | 3.46 |
-| 2.48 GHz | 20 | -1.32 | 0.56 | -3.01 to +0.37 | 3.45 |
+| 2.40 GHz | 20 | -1.39 | 0.55 | -3.04 to +0.25 | 3.46 |
+| 2.44 GHz | 20 | -1.36 | 0.56 | -3.03 to +0.30 | 3.46 |
+| 2.48 GHz | 20 | -1.32 | 0.56 | -3.01 to +0.36 | 3.44 |
 
 One row of the specification is not met on transistors, and stands in
 signoff/pending with its reason: phase_band_mismatch, after three recorded
@@ -117,9 +117,9 @@ run as above:
 
 | Figure | Sample 1 | Sample 2 | No mismatch |
 |---|---|---|---|
-| model image rejection (dB) | 33.60 | 39.77 | 33.38 |
-| transistors, irr deck at the same sample (dB) | 33.19 | 38.14 | |
-| irr_error_db, model less transistors (model_agreement, within 2 dB) | +0.40 | +1.62 | |
+| model image rejection (dB) | 33.59 | 39.74 | 33.34 |
+| transistors, irr deck at the same sample (dB) | 33.11 | 37.94 | |
+| irr_error_db, model less transistors (model_agreement, within 2 dB) | +0.48 | +1.80 | |
 | irr_p5_db, 5th percentile of 2000 draws (model_irr_yield, stretch, 35 dB) | 29.1 | 31.5 | 32.6 |
 | drivers' random phase, sigma of 16 drivers (deg) | 0.56 | 0.57 | |
 | nf_est_db, an estimate from .noise with the switches held (dB) | 22.3 | 22.3 | 22.3 |
@@ -132,15 +132,17 @@ the model's image rejection at tt to 28.0 dB (the fault's run in the same CI
 run, model), below the project's own row model_irr_nominal, with the drivers
 still switching.
 
-The whole CI run took 118 minutes on 8 cores and 776 CPU-minutes (`.ci/run`
-timed with `/usr/bin/time`), close to the two hours at which CI stops. The
-irr deck has not changed since commit 8891979, yet the model bench counted
-1501 CPU-s for it at tt sample 1 in this run against 787 CPU-s in the CI run
-of that commit, so this machine ran the same decks about 1.9 times slower.
-The CI run of commit 2e07893 took 77 minutes and 510 CPU-minutes, and that
-of commit 8891979 57 minutes and 381 CPU-minutes. The target of about
-30 minutes and 200 CPU-minutes stands in signoff/pending after three
-recorded attempts (benches/README.md, Run time, with each bench's CPU time).
+The whole CI run took 74 minutes on 8 cores and 490 CPU-minutes (`.ci/run`
+timed with `/usr/bin/time`). Its model bench counted 353 to 417 CPU-s for
+the model_drivers deck, which still integrates with Gear and has not changed
+since commit 8891979, against 219 to 244 CPU-s in the CI run of that commit,
+so this machine ran about 1.6 to 1.7 times slower. The CI run of commit
+7e127ca, before the transient benches took trapezoidal integration, took 118
+minutes and 776 CPU-minutes on a machine about as slow (387 CPU-s for
+model_drivers), and ran past the two hours of the machine that lands a stop
+(doc/failures/ci-run-time.md). The target of about 30 minutes and 200
+CPU-minutes stands in signoff/pending after four recorded attempts
+(benches/README.md, Run time, with each bench's CPU time).
 
 ## Ports
 
