@@ -233,9 +233,9 @@ each with the run or test that covers it.
        CPU-minutes, and that of commit 7e127ca 118 minutes and 776
        CPU-minutes on a machine that ran the same irr deck about 1.9 times
        slower, too long for the machine that lands a stop. The transient
-       benches then took trapezoidal integration at about twice Gear's step,
-       and the CI run of commit ed12482 took 74 minutes and 490 CPU-minutes
-       on a machine about as slow. Not met after four recorded attempts
+       benches then took trapezoidal integration at longer steps than
+       Gear's, and the CI run of commit ed12482 took 74 minutes and 490
+       CPU-minutes on a machine about as slow. Not met after four recorded attempts
        (benches/README.md, Run time; signoff/pending).
    * - R4
      - tt: if the model's draws vary only rsil and cap_cmim, its 5th

@@ -97,23 +97,24 @@ attempts are recorded.
    7e127ca ran past the two hours of the machine that lands a stop. Gear's
    error at the gates grows as the square of its step: at ss_hot and 2.48
    GHz the phase bench read 1.983, 2.000, 2.027 and 2.069 deg at 2, 4, 6 and
-   8 ps, where trapezoidal steps of 2 and 4 ps read 1.978 and 1.983. At about
-   twice Gear's step, trapezoidal integration reads as close to a finer
+   8 ps, where trapezoidal steps of 2 and 4 ps read 1.978 and 1.983. At a
+   longer step than Gear's (twice it for irr and core, 5 against 4 ps for
+   the phase decks), trapezoidal integration reads as close to a finer
    trapezoidal run as the Gear decks did, in 39 to 50% less CPU time (the
    table's "CPU now"): the phase decks at 5 ps moved phase_error_deg by
    0.003 to 0.008 deg where Gear at 4 ps moved it by 0.007 to 0.022, the irr
-   deck at 10 ps moved image rejection by -0.14 and +0.05 dB where Gear at
-   5 ps moved it by -0.12 and +0.05 dB, and the core bench at 4 ps moved
+   deck at 10 ps moved image rejection by -0.14 and +0.05 dB where Gear at 5
+   ps moved it by -0.12 and +0.05 dB, and the core bench at 4 ps moved
    phase_error_deg by 0.002 deg. Trapezoidal 8 ps on the phase deck read
    0.049 deg off at tt sample 1, so the phase decks keep 5 ps. The irr
    bench's settling went from 80 to 60 ns: at ss_hot 40, 60, 80 and 160 ns
    read 33.119, 33.052, 33.071 and 33.046 dB. The wake and startup decks
    keep their 40 ps limit and read wake_ns 118.5 against 119.1 ns and
-   startup_ns 86.7 against 88.7 ns at ss_hot. model_drivers keeps Gear at
-   4 ps, as it was not compared. The CI run of commit ed12482 took 74
-   minutes on 8 cores and 490 CPU-minutes, against 118 minutes and 776
-   CPU-minutes for that of commit 7e127ca on a machine about as slow (the
-   unchanged model_drivers deck: 353 to 417 CPU-s against 387).
+   startup_ns 86.7 against 88.7 ns at ss_hot. model_drivers keeps Gear at 4
+   ps, as it was not compared. The CI run of commit ed12482 took 74 minutes
+   on 8 cores and 490 CPU-minutes, against 118 minutes and 776 CPU-minutes
+   for that of commit 7e127ca on a machine about as slow (the unchanged
+   model_drivers deck: 353 to 417 CPU-s against 387).
 
 What remains is set by the rows and the design: the twelve irr runs need
 two 260 ns transients at 10 ps, the 60 mismatch samples need 80 LO periods
